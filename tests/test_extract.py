@@ -9,7 +9,7 @@ from nargen import kit
 from nargen import extract
 from nargen.checks.spiral import merged
 from nargen.blocks.cell_spiral import READBACK, SpiralCell
-from nargen.checks.spiral import CheckError, Coil, Instance
+from nargen.checks.spiral import CheckError, Coil, Instance, Reading
 
 MAGIC = ("* prim_x, extracted by Magic\n.subckt prim_x LA LB VSS\n"
          "Cw0 LA LB 2e-15\n.ends prim_x\n")
@@ -63,7 +63,13 @@ def test_cell_without_coil_fails():
 # Netlists
 # ---------------------------------------------------------------------------
 
-COIL = Coil((0.0, 0.0), 8.0, 4.0, 160.0, 2, "ok", "ok")
+def drawn(d):
+    return Coil((0.0, 0.0), (Reading(8.0, (0.0, 0.0)),),
+                (Reading(4.0, (0.0, 0.0)),), (Reading(d, (0.0, 0.0)),), 2,
+                "ok", "ok")
+
+
+COIL = drawn(160.0)
 NAMED = (["LA", "LB", "VSS"], Instance("xl1", 8.0, 4.0, 160.0, 2))
 
 
@@ -118,7 +124,7 @@ def test_pairing_holds_the_check_tolerance(d, passes):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_coils_take_the_nets_of_their_own_size(order):
     """Two coils of unequal size in the schematic, in both orders."""
-    small = Coil((0.0, 0.0), 8.0, 4.0, 140.0, 2, "ok", "ok")
+    small = drawn(140.0)
     nets = [named(["G1", "G2", "VSS"], d=160.0, name="xg"),
             named(["D1", "D2", "VSS"], d=140.0, name="xd")]
     nets = [nets[index] for index in order]

@@ -2,6 +2,8 @@
 # test_spiral_check.py   coil read-back, shield and ring findings
 # ---------------------------------------------------------------------------
 
+import math
+
 import klayout.db as kdb
 import pytest
 
@@ -94,12 +96,22 @@ def test_instance_with_odd_turns_fails(tmp_path, turns):
 # Comparison
 # ---------------------------------------------------------------------------
 
-def coil(d=160.0, turns=2):
-    return check.Coil((0.0, 0.0), 8.0, 4.0, d, turns, "ok", "ok")
+def readings(*values):
+    return tuple(check.Reading(value, (0.0, float(index)))
+                 for index, value in enumerate(values))
+
+
+def coil(d=160.0, turns=2, w=(8.0,), s=(4.0,)):
+    return check.Coil((0.0, 0.0), readings(*w), readings(*s), readings(d),
+                      turns, "ok", "ok")
 
 
 def instance(d=160.0, turns=2, name="xl1"):
     return check.Instance(name, 8.0, 4.0, d, turns)
+
+
+def verdict_of(drawn):
+    return check.compare([drawn], [instance()])[0].split(":")[0]
 
 
 @pytest.mark.parametrize("drawn, verdict", [
@@ -108,8 +120,48 @@ def instance(d=160.0, turns=2, name="xl1"):
     (160.0 * (1 - check.TOLERANCE) - 0.01, "fail"),
 ])
 def test_tolerance_on_d(drawn, verdict):
-    findings = check.compare([coil(d=drawn)], [instance()])
-    assert findings[0].startswith(verdict)
+    assert verdict_of(coil(d=drawn)) == verdict
+
+
+@pytest.mark.parametrize("width, verdict", [
+    (8.0 * (1 + check.TOLERANCE) + 0.005, "fail"),
+    (8.0 * (1 + check.TOLERANCE) - 0.005, "ok"),
+    (8.0 * (1 - check.TOLERANCE) + 0.005, "ok"),
+    (8.0 * (1 - check.TOLERANCE) - 0.005, "fail"),
+])
+def test_tolerance_on_w(width, verdict):
+    assert verdict_of(coil(w=(8.0, width, 8.0))) == verdict
+
+
+@pytest.mark.parametrize("space, verdict", [
+    (4.0 * (1 + check.TOLERANCE) + 0.005, "fail"),
+    (4.0 * (1 + check.TOLERANCE) - 0.005, "ok"),
+    (4.0 * (1 - check.TOLERANCE) + 0.005, "ok"),
+    (4.0 * (1 - check.TOLERANCE) - 0.005, "fail"),
+])
+def test_tolerance_on_s(space, verdict):
+    assert verdict_of(coil(s=(4.0, space))) == verdict
+
+
+@pytest.mark.parametrize("widths", [(8.0, 8.3), (8.3, 8.0)])
+def test_worst_width_is_found_in_either_order(widths):
+    assert check.mismatch(coil(w=widths), instance()) == pytest.approx(
+        0.3 / 8.0)
+    assert "w 8.300 (3.75%)" in check.compare([coil(w=widths)],
+                                              [instance()])[0]
+
+
+@pytest.mark.parametrize("gaps", [(3.7, 4.1), (4.1, 3.7)])
+def test_worst_gap_is_found_in_either_order(gaps):
+    assert check.mismatch(coil(s=gaps), instance()) == pytest.approx(
+        0.3 / 4.0)
+
+
+def test_coil_without_readings_fails():
+    empty = check.Coil((0.0, 0.0), (), readings(4.0), readings(160.0), 2,
+                       "ok", "ok")
+    with pytest.raises(check.CheckError):
+        check.mismatch(empty, instance())
 
 
 def test_turns_must_agree():
@@ -146,6 +198,153 @@ def test_drawn_coil_passes(files):
 def test_drawn_sizes_read_back(files):
     found = check.read_coils(files[1], files[0])
     assert [(c.w, c.s, c.d, c.nr_r) for c in found] == [(8.0, 4.0, 160.0, 2)]
+
+
+def test_every_side_is_read(files):
+    """Tracks on all eight sides of both turns, and the inner diameter
+    across all four pairs of opposite sides."""
+    found, = check.read_coils(files[1], files[0])
+
+    def bearings(readings):
+        return {round(math.degrees(math.atan2(y, x)) / 45) % 8
+                for x, y in (reading.at for reading in readings)
+                if math.hypot(x, y) > 1.0}
+
+    assert bearings(found.widths) == set(range(8))
+    assert bearings(found.gaps) == set(range(8))
+    assert len(found.widths) >= 16
+    for reading in found.diameters:
+        assert reading.value == pytest.approx(160.0, abs=0.01)
+    assert len(found.diameters) >= 4
+
+
+def box_um(x0, y0, x1, y1):
+    return kdb.Region(kdb.Box(kit.um(x0), kit.um(y0), kit.um(x1),
+                              kit.um(y1)))
+
+
+def reshape(layer, add=(), cut=()):
+    """An edit that adds and removes boxes (um) on one layer."""
+    def change(layout, cell):
+        index = layout.layer(*layer)
+        shapes = kdb.Region(cell.shapes(index))
+        for box in add:
+            shapes += box_um(*box)
+        for box in cut:
+            shapes -= box_um(*box)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(shapes.merged())
+    return change
+
+
+def fail_lines(name, gds, spice):
+    return [line for line in failures(name, gds, spice)
+            if "shield" not in line and "ring" not in line]
+
+
+# The two-turn coil's outer turn runs from 92 to 100 um off centre on each
+# side, its inner turn from 80 to 88 um, and the flats are straight for
+# 38 um either side of the middle.
+
+def test_one_track_widened_by_a_tenth_fails(files):
+    name, gds, spice = files
+    edited(gds, name, reshape(kit.TOPMETAL2, add=[(100, -30, 100.8, 30)]))
+    found = fail_lines(name, gds, spice)
+    assert len(found) == 1 and "w 8.800 (10.00%)" in found[0]
+
+
+def test_one_gap_widened_by_a_tenth_fails(files):
+    """The outer turn's right side moved out by 0.4 um, its width kept."""
+    name, gds, spice = files
+    edited(gds, name, reshape(kit.TOPMETAL2, add=[(100, -30, 100.4, 30)],
+                              cut=[(92, -30, 92.4, 30)]))
+    found = fail_lines(name, gds, spice)
+    assert len(found) == 1 and "s 4.400 (10.00%)" in found[0]
+
+
+def test_both_side_flats_of_the_outer_turn_widened_fail(tmp_path):
+    """The three-turn coil with the outer turn's left and right sides drawn
+    8.8 um wide, which the narrowest-track reading passed at 1.18 %."""
+    device = Spiral(w=8.0, s=4.0, d=136.0, nr_r=3)
+    layout = kit.new_layout()
+    cell = device.layout(layout)
+    gds = tmp_path / "coil3.gds"
+    layout.write(str(gds))
+    spice = tmp_path / "coil3.spice"
+    spice.write_text(netlist_text(d="136u", turns="3"))
+    assert fail_lines(cell.name, gds, spice) == []
+    edited(gds, cell.name, reshape(kit.TOPMETAL2,
+                                   add=[(100, -38, 100.8, 38),
+                                        (-100.8, -38, -100, 38)]))
+    found = fail_lines(cell.name, gds, spice)
+    assert len(found) == 1 and "w 8.800 (10.00%)" in found[0]
+
+
+@pytest.mark.parametrize("change, verdict", [
+    ({"w": 8.15}, "ok"), ({"w": 8.17}, "fail"),
+    ({"w": 7.85}, "ok"), ({"w": 7.83}, "fail"),
+    ({"s": 4.07}, "ok"), ({"s": 4.09}, "fail"),
+    ({"s": 3.93}, "ok"), ({"s": 3.91}, "fail"),
+])
+def test_drawn_w_and_s_either_side_of_the_tolerance(tmp_path, change,
+                                                    verdict):
+    """Coils drawn 1.75 to 2.25 % off the netlist's 8 um and 4 um."""
+    values = {"w": 8.0, "s": 4.0, "d": 160.0, "nr_r": 2}
+    values.update(change)
+    layout = kit.new_layout()
+    cell = Spiral(**values).layout(layout)
+    gds = tmp_path / "coil.gds"
+    layout.write(str(gds))
+    spice = tmp_path / "coil.spice"
+    spice.write_text(netlist_text())
+    findings = check.compare(check.read_coils(gds, cell.name),
+                             check.read_netlist(spice))
+    assert findings[0].split(":")[0] == verdict
+
+
+def test_coil_with_one_turn_fewer_fails(tmp_path):
+    layout = kit.new_layout()
+    cell = Spiral(w=8.0, s=4.0, d=160.0, nr_r=1).layout(layout)
+    gds = tmp_path / "coil.gds"
+    layout.write(str(gds))
+    spice = tmp_path / "coil.spice"
+    spice.write_text(netlist_text())
+    found = failures(cell.name, gds, spice)
+    assert any("no inductor2 of 1 turns" in line for line in found)
+    assert any("xl1 of the netlist has no coil" in line for line in found)
+
+
+def test_marker_over_a_plain_plate_cannot_be_read(files):
+    """A solid TopMetal2 plate under a marker has no gap or inner
+    diameter to read, which must stop the check."""
+    name, gds, spice = files
+
+    def plate(layout, cell):
+        cell.shapes(layout.layer(*kit.TOPMETAL2)).insert(
+            kdb.Box(kit.um(400), 0, kit.um(440), kit.um(40)))
+        cell.shapes(layout.layer(*kit.IND)).insert(
+            kdb.Box(kit.um(390), kit.um(-10), kit.um(450), kit.um(50)))
+
+    edited(gds, name, plate)
+    with pytest.raises(check.CheckError, match="no gap"):
+        check.read_coils(gds, name)
+
+
+def test_shield_without_contacts_is_found(files):
+    name, gds, spice = files
+    edited(gds, name, lambda layout, cell: cell.shapes(
+        layout.layer(*kit.CONT)).clear())
+    found = failures(*files)
+    assert len(found) == 1
+    assert "shield: ground shield not contacted to a ptap ring" in found[0]
+
+
+def test_floating_strip_is_found(files):
+    """One strip cut free of the ring's Metal1."""
+    name, gds, spice = files
+    edited(gds, name, reshape(kit.METAL1, cut=[(-1.5, -111.2, 1.5, -109)]))
+    found = failures(*files)
+    assert len(found) == 1 and "1 piece(s) of the ground shield" in found[0]
 
 
 def test_removed_shield_is_found(files):

@@ -13,8 +13,15 @@ import klayout.db as kdb
 
 from nargen import kit
 
-# Drawn against netlist, relative, for w, s and d
+# Drawn against netlist, relative, for every reading of w, s and d
 TOLERANCE = 0.02
+
+# Edge pairs closer to parallel than this, in degrees, are read
+PARALLEL_DEG = 1
+
+# An edge runs along the octagon side at its place when the sine of the
+# angle between them is under this
+ALONG_SIDE = 0.1
 
 # Share of the coil's bounding box that the shield's Metal1 must cover
 SHIELD_COVER = 0.4
@@ -33,17 +40,45 @@ class CheckError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Reading:
+    """One width, gap or inner diameter read from the layout, in um."""
+
+    value: float
+    at: tuple
+
+
+@dataclass(frozen=True)
 class Coil:
-    """One drawn coil, sizes in um."""
+    """One drawn coil: every track width, every gap between neighbouring
+    turns and the inner diameter across each pair of opposite sides."""
 
     centre: tuple
-    w: float
-    s: float
-    d: float
+    widths: tuple
+    gaps: tuple
+    diameters: tuple
     nr_r: int
     shield: str
     ring: str
     text: str = "ok"
+
+    @property
+    def w(self):
+        return _median(self.widths)
+
+    @property
+    def s(self):
+        return _median(self.gaps)
+
+    @property
+    def d(self):
+        return _median(self.diameters)
+
+
+def _median(readings):
+    values = sorted(reading.value for reading in readings)
+    if not values:
+        raise CheckError("no reading to take the median of")
+    return values[len(values) // 2]
 
 
 @dataclass(frozen=True)
@@ -144,11 +179,84 @@ def _texts(layout, cell, layer):
     return found
 
 
-def _smallest(pairs):
-    distances = [pair.distance() for pair in pairs.each()]
-    if not distances:
-        raise CheckError("no edge pair to measure")
-    return min(distances) * kit.DBU_UM
+def _um(point):
+    return (round(point.x * kit.DBU_UM, 3), round(point.y * kit.DBU_UM, 3))
+
+
+def _along_side(edge, centre):
+    """True when the edge runs along the octagon side of its sector, the
+    sides being square to 0, 45, 90 ... degrees from the centre."""
+    middle = (edge.p1 + edge.p2) * 0.5
+    bearing = math.atan2(middle.y - centre.y, middle.x - centre.x)
+    side = round(bearing / (math.pi / 4)) * (math.pi / 4)
+    direction = math.atan2(edge.dy(), edge.dx())
+    return abs(math.cos(direction - side)) < ALONG_SIDE
+
+
+def _across(pair, centre):
+    """True when the centre lies between the lines of a pair's edges."""
+    normal = (-pair.first.dy(), pair.first.dx())
+
+    def height(edge):
+        return (normal[0] * (edge.p1.x - centre.x)
+                + normal[1] * (edge.p1.y - centre.y))
+
+    return height(pair.first) * height(pair.second) < 0
+
+
+def read_tracks(conductor, marker, centre):
+    """Every track width, gap and inner diameter of one coil.
+
+    conductor holds the coil's TopMetal2 and TopMetal1 inside its marker,
+    so that a crossover reads as two whole tracks. Each pair of facing,
+    parallel edges is read where their projections overlap. A width counts
+    where metal fills the whole span between the edges, neither edge is the
+    cut at the marker's boundary, and the pair does not run lengthwise
+    between two short steps. A gap counts where no metal lies in the span
+    and both edges run along the octagon's sides, or where the span reaches
+    the marker's boundary (the gap between the leads). A gap across the
+    coil's centre is the inner diameter. Spaces between the slanted edges
+    inside a crossover are not read.
+    """
+    big = kit.um(1000.0)
+    metrics = kdb.Metrics.Projection
+    boundary = kdb.Region(marker).edges()
+
+    def on_boundary(edge):
+        return not (kdb.Edges([edge]) & boundary).is_empty()
+
+    # A track's two ends, or the steps at the ends of a wider stretch, face
+    # each other along it, and that length is no width.
+    def lengthwise(pair):
+        short = max(pair.first.length(), pair.second.length()) < pair.distance()
+        return short and not (_along_side(pair.first, centre)
+                              or _along_side(pair.second, centre))
+
+    widths, gaps, diameters = [], [], []
+    for pair in conductor.width_check(big, False, metrics, PARALLEL_DEG,
+                                      None, None, True).each():
+        if on_boundary(pair.first) or on_boundary(pair.second):
+            continue
+        if lengthwise(pair):
+            continue
+        if (kdb.Region(pair.polygon(0)) - conductor).is_empty():
+            widths.append(Reading(round(pair.distance() * kit.DBU_UM, 4),
+                                  _um(pair.bbox().center())))
+
+    for pair in conductor.space_check(big, False, metrics, PARALLEL_DEG,
+                                      None, None, True).each():
+        span = kdb.Region(pair.polygon(0))
+        if not (span & conductor).is_empty():
+            continue
+        reading = Reading(round(pair.distance() * kit.DBU_UM, 4),
+                          _um(pair.bbox().center()))
+        along = (_along_side(pair.first, centre)
+                 and _along_side(pair.second, centre))
+        if along and _across(pair, centre):
+            diameters.append(reading)
+        elif along or not (span.edges() & boundary).is_empty():
+            gaps.append(reading)
+    return tuple(widths), tuple(gaps), tuple(diameters)
 
 
 def _surrounds(polygon, box):
@@ -192,45 +300,56 @@ def read_coils(path, cell_name):
     labels = [point for text, point in _texts(layout, cell, kit.TEXT)
               if text.lower().startswith("inductor2")]
     topmetal2 = merged(layout, cell, kit.TOPMETAL2)
+    topmetal1 = merged(layout, cell, kit.TOPMETAL1)
     metal1 = merged(layout, cell, kit.METAL1)
     rings = merged(layout, cell, kit.ACTIV) & merged(layout, cell, kit.PSD)
-    big = kit.um(1000.0)
-    metrics = kdb.Metrics.Projection
+    ties = merged(layout, cell, kit.CONT) & rings & metal1
 
     coils = []
     for marker in markers.each():
         inside = kdb.Region(marker)
+        place = f"coil at {_um(marker.bbox().center())} um"
         text_state = ("ok" if any(marker.inside(point) for point in labels)
                       else "no inductor2 text inside the IND marker")
         coil = topmetal2 & inside
         if coil.is_empty():
             raise CheckError(f"marker at {marker.bbox().center()} holds no "
                              f"TopMetal2")
-        # space includes the notch of a one-turn coil's lead gap
-        turns = coil.count()
-        w = _smallest(coil.width_check(big, False, metrics))
-        s = _smallest(coil.space_check(big, False, metrics))
-        box = coil.bbox()
-        outer = box.width() * kit.DBU_UM
-        d = outer - 2 * (turns - 1) * s - 2 * turns * w
 
-        # shield: Metal1 under the coil, in strips, joined to a ptap ring
+        # the deck counts each TopMetal2 piece as a turn; the marker is
+        # centred on the coil, whose leads leave its bounding box off centre
+        turns = coil.count()
+        box = coil.bbox()
+        centre = marker.bbox().center()
+        conductor = ((coil + topmetal1) & inside).merged()
+        widths, gaps, diameters = read_tracks(conductor, marker, centre)
+        for what, found in (("track width", widths), ("gap", gaps),
+                            ("inner diameter", diameters)):
+            if not found:
+                raise CheckError(f"{place}: no {what} could be read")
+
+        # shield: Metal1 strips under the coil, each contacted to a ptap ring
         shield = metal1 & kdb.Region(box)
         if shield.area() < SHIELD_COVER * box.area():
             shield_state = (f"no ground shield ({shield.area() / box.area():.0%}"
                             f" of the coil covered by Metal1)")
-        elif _loops_round(shield, box.center()):
+        elif _loops_round(shield, centre):
             shield_state = "ground shield closes a loop round the coil"
         else:
-            joined = metal1.interacting(shield)
-            shield_state = ("ok" if joined.interacting(rings).count()
-                            else "ground shield not tied to a ptap ring")
+            pieces = metal1.interacting(shield)
+            floating = pieces.not_interacting(ties)
+            if floating.count() == pieces.count():
+                shield_state = ("ground shield not contacted to a ptap ring: "
+                                "no Cont joins its Metal1 to Activ with pSD")
+            elif floating.count():
+                shield_state = (f"{floating.count()} piece(s) of the ground "
+                                f"shield have no Cont to a ptap ring")
+            else:
+                shield_state = "ok"
         ring_state = ("ok" if any(_surrounds(polygon, marker.bbox())
                                   for polygon in rings.each())
                       else "no ptap ring round the coil")
-        centre = box.center()
-        coils.append(Coil((centre.x * kit.DBU_UM, centre.y * kit.DBU_UM),
-                          round(w, 4), round(s, 4), round(d, 4), turns,
+        coils.append(Coil(_um(centre), widths, gaps, diameters, turns,
                           shield_state, ring_state, text_state))
     return coils
 
@@ -239,17 +358,44 @@ def read_coils(path, cell_name):
 # Comparison
 # ---------------------------------------------------------------------------
 
-def mismatch(coil, instance):
-    """Largest relative error of w, s and d; None when the turns differ."""
+def errors(coil, instance):
+    """(relative error, name, reading) of every reading against the
+    netlist's size; None when the turns differ."""
     if coil.nr_r != instance.nr_r:
         return None
-    errors = []
-    for drawn, named in ((coil.w, instance.w), (coil.s, instance.s),
-                         (coil.d, instance.d)):
+    found = []
+    for name, readings, named in (("w", coil.widths, instance.w),
+                                  ("s", coil.gaps, instance.s),
+                                  ("d", coil.diameters, instance.d)):
         if named <= 0:
             raise CheckError(f"{instance.name} has a size of {named} um")
-        errors.append(abs(drawn - named) / named)
-    return max(errors)
+        if not readings:
+            raise CheckError(f"coil at {coil.centre} has no {name} reading")
+        found += [(abs(reading.value - named) / named, name, reading)
+                  for reading in readings]
+    return found
+
+
+def mismatch(coil, instance):
+    """Largest relative error of any reading; None when the turns differ."""
+    found = errors(coil, instance)
+    return None if found is None else max(error for error, _, _ in found)
+
+
+def _span(readings):
+    values = [reading.value for reading in readings]
+    return f"{min(values):.3f} to {max(values):.3f} ({len(values)})"
+
+
+def _worst_of_each(found):
+    """The worst reading of w, s and d, as text."""
+    parts = []
+    for name in ("w", "s", "d"):
+        error, _, reading = max((row for row in found if row[1] == name),
+                                key=lambda row: row[0])
+        parts.append(f"{name} {reading.value:.3f} ({error:.2%}) at "
+                     f"{reading.at}")
+    return ", ".join(parts)
 
 
 def compare(coils, instances):
@@ -260,8 +406,8 @@ def compare(coils, instances):
     left = list(instances)
     for coil in coils:
         place = f"coil at ({coil.centre[0]:.1f}, {coil.centre[1]:.1f}) um"
-        drawn = (f"w {coil.w:.3f} s {coil.s:.3f} d {coil.d:.3f} "
-                 f"nr_r {coil.nr_r}")
+        drawn = (f"w {_span(coil.widths)} s {_span(coil.gaps)} "
+                 f"d {_span(coil.diameters)} nr_r {coil.nr_r}")
         scored = [(mismatch(coil, instance), instance) for instance in left]
         scored = [(error, instance) for error, instance in scored
                   if error is not None]
@@ -275,7 +421,8 @@ def compare(coils, instances):
             findings.append(f"{verdict}: {place}, {drawn} against "
                             f"{best.name} (w {best.w:g} s {best.s:g} d "
                             f"{best.d:g} nr_r {best.nr_r}), worst "
-                            f"{error:.2%}")
+                            f"{error:.2%}; worst of each: "
+                            f"{_worst_of_each(errors(coil, best))}")
         for what, state in (("shield", coil.shield), ("ring", coil.ring),
                             ("text", coil.text)):
             findings.append(f"{'ok' if state == 'ok' else 'fail'}: {place}, "
