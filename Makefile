@@ -38,7 +38,7 @@ venv: $(VENV)/.installed
 # netlists, the inductor model and GDS built fresh under build/ for sign-off
 netlists: venv
 	$(PY) -m nargen.build netlists --out build/cells
-	$(PY) -m nargen.models.inductor --out build/models/inductor2.lib
+	$(PY) -m nargen.models.inductor --out build/models/inductor2.spice
 
 layouts: venv
 	$(PY) -m nargen.build layouts --out build/gds
@@ -46,7 +46,7 @@ layouts: venv
 # committed schematic netlists and inductor model
 views: venv
 	$(PY) -m nargen.build netlists --out cells
-	$(PY) -m nargen.models.inductor --out models/inductor2.lib
+	$(PY) -m nargen.models.inductor --out models/inductor2.spice
 
 # own extraction of the cells that hold coils, which Magic cannot extract
 extract: layouts

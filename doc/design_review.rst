@@ -114,7 +114,7 @@ listed in the table below.
      - Test of the extracted netlist (no coil net joins LA to LB, ``shunt``
        = 0 on each ``inductor2``) and the gate-node C compared with the
        schematic by hand.
-     - Partly covered. ``models/inductor2.lib`` has the ``shunt``
+     - Partly covered. ``models/inductor2.spice`` has the ``shunt``
        parameter, and ``nargen.extract`` builds the own extracted netlist of
        the read-back cells: each coil cut at its midpoint for Magic's
        capacitance, and an ``inductor2`` with shunt = 0 for the series
@@ -229,7 +229,7 @@ that fails it, so each is rated high. The cases are listed in the table below.
      - Test of the simulated noise of one coil against 4kTR, in the inductor
        model work.
      - Fixed. The case holds in ngspice 45 (Section 2.1). The series R of
-       ``models/inductor2.lib`` is evaluated at one frequency and carries
+       ``models/inductor2.spice`` is evaluated at one frequency and carries
        ``noisy=1``, and ``tests/test_inductor.py`` holds each coil's
        simulated noise to 4kTR of its own R (the inductor model datasheet).
    * - S4
@@ -283,13 +283,115 @@ The resistor written with ``hertz`` gives no thermal noise unless it carries
 and its noise test must compare one coil against 4kTR.
 
 
-3. Status
+3. Findings of the second round
+===============================
+
+The findings R10 to R18 are those of the second round of the design review
+of the plan, made after the bias, sizing and spiral work had landed. The
+plan was amended for each of them and no requirement was eased. The
+findings are listed in the table below.
+
+.. list-table:: Findings of the second round
+   :header-rows: 1
+   :widths: 5 28 8 27 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R10
+     - L_S set from omega_T L_S = 50 ohm gave 0.150 nH, where the simulated
+       Re(Z_in) of the per-finger cascode is 25.9 ohm, and S11 -9.2 dB even
+       with an ideal L_G.
+     - high
+     - L_S is set from the simulated Re(Z_in) of the cascode as drawn, at
+       every corner.
+     - Table of Re(Z_in) against L_S in the sizing study; row ``s11``.
+     - Open. The input sizing repair will cover it.
+   * - R11
+     - L_G sized to M1's capacitance alone put the input resonance at
+       4.65 GHz, because each coil carries about 90 fF at each end.
+     - high
+     - L_G is sized with every capacitance at the gate node.
+     - S11 over the band with model coils at three corners in the sizing
+       study; row ``s11``.
+     - Open. The input sizing repair will cover it.
+   * - R12
+     - N = 20 needs 2.4 fingers of MB, N = 16 needs more current than code
+       15 gives at ss, 125 C, and the trim test checked only the span ratio.
+     - high
+     - N = 24, and the target lies 3 sigma inside both end codes at each of
+       the nine points.
+     - Trim sizing test with the per-point rule and a case just past it.
+     - Open. The input sizing repair will cover it.
+   * - R13
+     - The mismatch of I_D1 at a held code is 5.0 % 1-sigma with MB at two
+       fingers, not the 3.7 % the trim sizing assumes.
+     - medium
+     - The measured sigma replaces the assumed one in the trim sizing.
+     - Monte Carlo of the replica; trim sizing test.
+     - Open. The input sizing repair will cover it.
+   * - R14
+     - One CI run calibrates ``lna_top`` about 183 times, 55 CPU-minutes
+       with a reset for each code.
+     - high
+     - Codes applied by ``alter`` without reset and found by bisection.
+     - Test of the routine against the full sweep; CI time.
+     - Open. The ``lna_top`` schematic work will cover it.
+   * - R15
+     - ngspice holds the 50 ohm source at the circuit temperature, so three
+       common forms of NF gave 2.44, 1.90 and 3.28 dB for one circuit.
+     - high
+     - NF referred to 290 K with the source's own noise removed at the
+       circuit temperature, and R_B of about 10 kohm.
+     - Noise bench against the hand figure of R_B's share.
+     - Open. The ``lna_top`` schematic work will cover it.
+   * - R16
+     - The reference lost 9.4 % of its current for VDDB 1.20 to 1.14 V at a
+       held code.
+     - medium
+     - A held-code sweep over supply and temperature sets the re-trim rule.
+     - Held-code sweep of ``lna_top``; crossings at 1.14 V.
+     - Open. The ``lna_top`` held-code work will cover it.
+   * - R17
+     - The model's current-sheet L and the Wheeler estimate agreed within
+       1 % while a partial-inductance sum over the drawn coil read 5 to 14 %
+       lower, and the model's R_dc left out the TopMetal1 crossovers and
+       the vias.
+     - medium
+     - The series R counts TopMetal2, TopMetal1 and the TopVia2 cuts of
+       each crossover from the kit's stack figures. The model is held
+       within 5 % of a partial-inductance sum over the drawn coil.
+     - ``tests/test_inductor.py`` (R_dc against a sum over the drawn
+       3-turn coil) and ``tests/test_drawn.py`` (the model within 5 % of
+       the sum for the six coils of the inductor model datasheet).
+     - Fixed. The current-sheet coefficients were fitted to sums over 172
+       drawn coils that exclude the six, which now lie within -0.8 to
+       +3.7 % (inductor model datasheet, Section 6).
+   * - R18
+     - The spiral check took w and s as the narrowest track and gap, so a
+       coil with one track 10 % wide passed, and a shield lying on its ring
+       without contacts counted as tied.
+     - medium
+     - The check reads every track width, every gap between neighbouring
+       turns and the inner diameter across each pair of opposite sides, and
+       requires a Cont from every piece of the shield's Metal1 to the ptap
+       ring.
+     - ``tests/test_spiral_check.py``: one track or gap widened by 10 %,
+       w and s just inside and past 2 %, a turn fewer, both side flats of
+       the 3-turn coil widened, contacts removed, one strip cut free.
+     - Fixed.
+
+
+4. Status
 =========
 
-R3 and R8 are covered and S3 is fixed. R1, R4 and R5 are partly covered: R1
-by the trim sizing of ``lna_bias`` and its two rows, R4 by the per-finger
-schematics and the sizing study's C_gg comparison, R5 by the inductor model
-and the own extraction of the read-back coils. Every other row, and the
+R3 and R8 are covered, and S3, R17 and R18 are fixed. R1, R4 and R5 are
+partly covered: R1 by the trim sizing of ``lna_bias`` and its two rows, R4
+by the per-finger schematics and the sizing study's C_gg comparison, R5 by
+the inductor model and the own extraction of the read-back coils. Every other row, and the
 open part of R1, R4 and R5, is held on ``signoff/pending``, the pending list
 of the sign-off, until the part of the work named in its status column is
 built and its test or run passes.

@@ -204,46 +204,58 @@ def _across(pair, centre):
     return height(pair.first) * height(pair.second) < 0
 
 
+def _on_boundary(edge, boundary):
+    return not (kdb.Edges([edge]) & boundary).is_empty()
+
+
+def width_pairs(conductor, marker, centre):
+    """Edge pairs across the tracks of one coil.
+
+    A pair counts where metal fills the whole span between its edges and
+    neither edge is the cut at the marker's boundary. A pair of short edges
+    across the octagon's side is read only on a lead, whose span reaches
+    the marker's boundary. Elsewhere it runs lengthwise between two steps,
+    as between the ends of a wider stretch of track.
+    """
+    boundary = kdb.Region(marker).edges()
+    found = []
+    for pair in conductor.width_check(kit.um(1000.0), False,
+                                      kdb.Metrics.Projection, PARALLEL_DEG,
+                                      None, None, True).each():
+        if (_on_boundary(pair.first, boundary)
+                or _on_boundary(pair.second, boundary)):
+            continue
+        span = kdb.Region(pair.polygon(0))
+        short = (max(pair.first.length(), pair.second.length())
+                 < pair.distance())
+        lead = not (span.edges() & boundary).is_empty()
+        if short and not lead and not (_along_side(pair.first, centre)
+                                       or _along_side(pair.second, centre)):
+            continue
+        if (span - conductor).is_empty():
+            found.append(pair)
+    return found
+
+
 def read_tracks(conductor, marker, centre):
     """Every track width, gap and inner diameter of one coil.
 
     conductor holds the coil's TopMetal2 and TopMetal1 inside its marker,
     so that a crossover reads as two whole tracks. Each pair of facing,
-    parallel edges is read where their projections overlap. A width counts
-    where metal fills the whole span between the edges, neither edge is the
-    cut at the marker's boundary, and the pair does not run lengthwise
-    between two short steps. A gap counts where no metal lies in the span
-    and both edges run along the octagon's sides, or where the span reaches
+    parallel edges is read where their projections overlap. Widths are
+    those of width_pairs. A gap counts where no metal lies in the span and
+    both edges run along the octagon's sides, or where the span reaches
     the marker's boundary (the gap between the leads). A gap across the
     coil's centre is the inner diameter. Spaces between the slanted edges
     inside a crossover are not read.
     """
-    big = kit.um(1000.0)
-    metrics = kdb.Metrics.Projection
     boundary = kdb.Region(marker).edges()
-
-    def on_boundary(edge):
-        return not (kdb.Edges([edge]) & boundary).is_empty()
-
-    # A track's two ends, or the steps at the ends of a wider stretch, face
-    # each other along it, and that length is no width.
-    def lengthwise(pair):
-        short = max(pair.first.length(), pair.second.length()) < pair.distance()
-        return short and not (_along_side(pair.first, centre)
-                              or _along_side(pair.second, centre))
-
-    widths, gaps, diameters = [], [], []
-    for pair in conductor.width_check(big, False, metrics, PARALLEL_DEG,
-                                      None, None, True).each():
-        if on_boundary(pair.first) or on_boundary(pair.second):
-            continue
-        if lengthwise(pair):
-            continue
-        if (kdb.Region(pair.polygon(0)) - conductor).is_empty():
-            widths.append(Reading(round(pair.distance() * kit.DBU_UM, 4),
-                                  _um(pair.bbox().center())))
-
-    for pair in conductor.space_check(big, False, metrics, PARALLEL_DEG,
+    widths = tuple(Reading(round(pair.distance() * kit.DBU_UM, 4),
+                           _um(pair.bbox().center()))
+                   for pair in width_pairs(conductor, marker, centre))
+    gaps, diameters = [], []
+    for pair in conductor.space_check(kit.um(1000.0), False,
+                                      kdb.Metrics.Projection, PARALLEL_DEG,
                                       None, None, True).each():
         span = kdb.Region(pair.polygon(0))
         if not (span & conductor).is_empty():
@@ -256,7 +268,7 @@ def read_tracks(conductor, marker, centre):
             diameters.append(reading)
         elif along or not (span.edges() & boundary).is_empty():
             gaps.append(reading)
-    return tuple(widths), tuple(gaps), tuple(diameters)
+    return widths, tuple(gaps), tuple(diameters)
 
 
 def _surrounds(polygon, box):
@@ -295,7 +307,11 @@ def read_coils(path, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise CheckError(f"{path} has no cell {cell_name}")
+    return read_layout(layout, cell)
 
+
+def read_layout(layout, cell):
+    """Every coil of a cell already in memory, as read_coils gives them."""
     markers = merged(layout, cell, kit.IND)
     labels = [point for text, point in _texts(layout, cell, kit.TEXT)
               if text.lower().startswith("inductor2")]

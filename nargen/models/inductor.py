@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# inductor.py   lumped pi model of the spiral, inductor2.lib writer
+# inductor.py   lumped pi model of the spiral and its library writer
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -11,11 +11,13 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from nargen.kit import ParameterError, check_count, check_positive
+from nargen.blocks.cell_spiral import READBACK, SpiralCell
+from nargen.kit import RULE, ParameterError, check_count, check_positive
+from nargen.primitives import spiral
 from nargen.study import runner
 
 COMMAND = "python -m nargen.models.inductor"
-LIBRARY = runner.ROOT / "models" / "inductor2.lib"
+LIBRARY = runner.ROOT / "models" / "inductor2.spice"
 SUBCKT = "inductor2"
 PORTS = ("LA", "LB", "SUB")
 
@@ -36,6 +38,26 @@ THICKNESS        = 3.0e-6     # m
 TC1              = 3.8e-3     # 1/K
 T_REFERENCE      = 26.85      # C
 RESISTIVITY      = SHEET_RESISTANCE * THICKNESS
+
+# TopMetal1 crossovers and the TopVia2 cuts that join them to the turns:
+# RSTM1 and TC1RSTM1 in Section 2.13, TTM1 in Section 2.16, RTV2 in
+# Section 2.14. No temperature coefficient is given for RTV2, so the cuts
+# keep their 27 C figure.
+TM1_SHEET_RESISTANCE = 0.018   # ohm/sq
+TM1_THICKNESS        = 2.0e-6  # m
+TM1_TC1              = 3.7e-3  # 1/K
+TM1_RESISTIVITY      = TM1_SHEET_RESISTANCE * TM1_THICKNESS
+VIA_RESISTANCE       = 1.1     # ohm per cut
+
+# Cut array of each crossover landing (TV2.a, TV2.b, TV2.c and TV2.d of
+# the SG13G2 Layout Rules)
+VIA_SIZE      = RULE["topvia2_size"] * 1e-6
+VIA_SPACE     = RULE["topvia2_space"] * 1e-6
+VIA_ENCLOSURE = max(RULE["tm1_topvia2_enc"], RULE["tm2_topvia2_enc"]) * 1e-6
+
+# Each lead runs from the outer turn through the IND margin to the
+# device's pin at the marker's edge
+LEAD = spiral.IND_MARGIN * 1e-6
 
 # Layers between the bottom of TopMetal2 and the top of the Metal1 shield,
 # then on down to the substrate, from Section 2.16 of the same
@@ -77,10 +99,13 @@ F_BAND = 5.5e9
 # Spiral expressions
 # ---------------------------------------------------------------------------
 
-# Octagonal coefficients of "Simple Accurate Expressions for Planar Spiral
-# Inductances" (Mohan et al.), Section II: current sheet c1 to c4, modified
-# Wheeler K1 and K2
-SHEET_C = (1.07, 2.29, 0.0, 0.19)
+# Current-sheet form of "Simple Accurate Expressions for Planar Spiral
+# Inductances" (Mohan et al.), Section II, with c1 to c4 fitted by
+# `python -m nargen.models.drawn fit` to partial-inductance sums over 172
+# drawn coils of w 6 to 20 um and 1 to 5 turns. The paper's octagonal
+# values (1.07, 2.29, 0, 0.19) read 2 to 23 % above those sums. The
+# modified Wheeler K1 and K2 are the paper's octagonal ones.
+SHEET_C = (1.0108, 1.7692, 1.8209, -2.6445)
 WHEELER_K = (2.25, 3.55)
 
 # Perimeter of a regular octagon over its width across flats
@@ -160,9 +185,46 @@ def fill_ratio(coil):
     return (outer - coil.d) / (outer + coil.d)
 
 
-def track_length(coil):
-    """Centre-line length of every turn, crossovers counted as TopMetal2."""
+def ring_length(coil):
+    """Centre-line length of every turn taken as a closed octagon."""
     return OCTAGON * coil.nr_r * mean_diameter(coil)
+
+
+def crossovers(coil):
+    return coil.nr_r - 1
+
+
+def clearance(coil):
+    """Half the window that a crossover cuts from both tracks."""
+    return (coil.s * math.sqrt(2) + coil.w / math.sqrt(2) - coil.s / 2)
+
+
+def cuts_per_landing(coil):
+    """TopVia2 cuts in one w by w landing of a crossover."""
+    row = math.floor((coil.w - 2 * VIA_ENCLOSURE + VIA_SPACE)
+                     / (VIA_SIZE + VIA_SPACE) + 1e-9)
+    return row * row
+
+
+def topmetal2_length(coil):
+    """Centre-line length of TopMetal2 that carries the current.
+
+    Each crossover takes its window out of both tracks, adds the TopMetal2
+    jog and leaves half of each landing beyond the current's path. The lead
+    gap opens the outer turn, and each lead adds its run to the pin less
+    the half track beside the gap.
+    """
+    window = 2 * clearance(coil) + coil.w
+    jog = (math.sqrt(2) - 1) * (coil.w + coil.s)
+    return (ring_length(coil) - crossovers(coil) * (window - jog)
+            - coil.s + 2 * LEAD)
+
+
+def topmetal1_length(coil):
+    """Centre-line length of the TopMetal1 underpasses, landing to landing."""
+    window = 2 * clearance(coil) + coil.w
+    jog = (math.sqrt(2) - 1) * (coil.w + coil.s)
+    return crossovers(coil) * (window + jog)
 
 
 def footprint_width(coil):
@@ -174,9 +236,9 @@ def footprint_width(coil):
 # Series branch
 # ---------------------------------------------------------------------------
 
-def inductance(coil):
+def inductance(coil, coefficients=None):
     """Series L, current-sheet expression for an octagonal spiral (H)."""
-    c1, c2, c3, c4 = SHEET_C
+    c1, c2, c3, c4 = SHEET_C if coefficients is None else coefficients
     rho = fill_ratio(coil)
     return (MU0 * coil.nr_r ** 2 * mean_diameter(coil) * c1 / 2
             * (math.log(c2 / rho) + c3 * rho + c4 * rho ** 2))
@@ -189,31 +251,58 @@ def wheeler_inductance(coil):
             / (1 + k2 * fill_ratio(coil)))
 
 
-def resistivity(temp):
-    """TopMetal2 resistivity at temp (C)."""
+def _scaled(resistivity_27, tc1, temp):
     if (not isinstance(temp, numbers.Real) or isinstance(temp, bool)
             or not math.isfinite(temp)):
         raise ParameterError(f"temperature must be a number, got {temp!r}")
-    scale = 1 + TC1 * (temp - T_REFERENCE)
+    scale = 1 + tc1 * (temp - T_REFERENCE)
     if scale <= 0:
         raise ParameterError(f"temperature {temp} C is below the TC1 range")
-    return RESISTIVITY * scale
+    return resistivity_27 * scale
 
 
-def skin_depth(f, temp=27.0):
+def resistivity(temp):
+    """TopMetal2 resistivity at temp (C)."""
+    return _scaled(RESISTIVITY, TC1, temp)
+
+
+def topmetal1_resistivity(temp):
+    return _scaled(TM1_RESISTIVITY, TM1_TC1, temp)
+
+
+def skin_depth(f, temp=27.0, metal_resistivity=None):
     check_positive("frequency", f)
-    return math.sqrt(resistivity(temp) / (math.pi * f * MU0))
+    rho = resistivity(temp) if metal_resistivity is None else metal_resistivity
+    return math.sqrt(rho / (math.pi * f * MU0))
 
 
-def dc_resistance(coil, temp=27.0):
-    return resistivity(temp) * track_length(coil) / (coil.w * THICKNESS)
+def via_resistance(coil):
+    """Both cut arrays of every crossover."""
+    return crossovers(coil) * 2 * VIA_RESISTANCE / cuts_per_landing(coil)
+
+
+def _track(rho, length, width, thickness, f):
+    """A track's R, with the current held to one skin depth at f (Yue,
+    Wong), or spread over the whole section when f is None."""
+    if f is None:
+        return rho * length / (width * thickness)
+    check_positive("frequency", f)
+    depth = math.sqrt(rho / (math.pi * f * MU0))
+    effective = depth * (1 - math.exp(-thickness / depth))
+    return rho * length / (width * effective)
 
 
 def resistance(coil, f, temp=27.0):
-    """Series R at f with the current held to one skin depth (Yue, Wong)."""
-    depth = skin_depth(f, temp)
-    effective = depth * (1 - math.exp(-THICKNESS / depth))
-    return resistivity(temp) * track_length(coil) / (coil.w * effective)
+    """Series R at f: TopMetal2 turns, TopMetal1 crossovers and vias."""
+    return (_track(resistivity(temp), topmetal2_length(coil), coil.w,
+                   THICKNESS, f)
+            + _track(topmetal1_resistivity(temp), topmetal1_length(coil),
+                     coil.w, TM1_THICKNESS, f)
+            + via_resistance(coil))
+
+
+def dc_resistance(coil, temp=27.0):
+    return resistance(coil, None, temp)
 
 
 def quality(coil, f, temp=27.0):
@@ -276,20 +365,24 @@ def _number(value):
 
 
 def library_text():
-    """Text of models/inductor2.lib."""
+    """Text of the model library, models/inductor2.spice."""
     root2 = math.sqrt(2)
     ring = EPS0 * EPS_OXIDE * OCTAGON / 2
     shield = SHIELD_COVER * ring
     slot = (1 - SHIELD_COVER) * ring
     c1, c2, c3, c4 = SHEET_C
-    rho = (f"{_number(RESISTIVITY)}*(1 + {_number(TC1)}"
-           f"*(temper - {_number(T_REFERENCE)}))")
+    rho2 = (f"{_number(RESISTIVITY)}*(1 + {_number(TC1)}"
+            f"*(temper - {_number(T_REFERENCE)}))")
+    rho1 = (f"{_number(TM1_RESISTIVITY)}*(1 + {_number(TM1_TC1)}"
+            f"*(temper - {_number(T_REFERENCE)}))")
     lines = [
-        f"* inductor2.lib: generated by `{COMMAND}`; edit the generator, "
+        f"* inductor2.spice: generated by `{COMMAND}`; edit the generator, "
         f"not this file",
         "*",
         "* Lumped pi model of the nargen symmetric octagonal TopMetal2 coil",
-        "* over a Metal1 patterned ground shield. w, s and d are in metres",
+        "* with TopMetal1 crossovers, over a Metal1 patterned ground shield.",
+        "* The series R counts the turns, the crossovers, their TopVia2 cuts",
+        "* and the leads to the marker's edge. w, s and d are in metres",
         "* as in the kit's xschem symbol, and the kit's LVS deck reads them",
         "* back in micrometres. The pins follow the deck's terminal order",
         "* (LA, LB, then the substrate). shunt = 0 drops C_ox and the",
@@ -310,7 +403,18 @@ def library_text():
         ".param dmean = {(dout + d)/2}",
         ".param fill  = {(dout - d)/(dout + d)}",
         ".param span  = {nr_r*w + (nr_r - 1)*s}",
-        f".param len   = {{{_number(OCTAGON)}*nr_r*dmean}}",
+        f".param ring  = {{{_number(OCTAGON)}*nr_r*dmean}}",
+        "",
+        "* crossovers, TopVia2 cuts and leads",
+        f".param clear = {{{_number(root2 - 0.5)}*s + {_number(1 / root2)}*w}}",
+        f".param jog   = {{{_number(root2 - 1)}*(w + s)}}",
+        ".param cross = {nr_r - 1}",
+        f".param cuts  = {{floor((w + {_number(VIA_SPACE - 2 * VIA_ENCLOSURE)})"
+        f"/{_number(VIA_SIZE + VIA_SPACE)} + 1e-9)}}",
+        f".param len2  = {{ring - cross*(2*clear + w - jog) - s"
+        f" + {_number(2 * LEAD)}}}",
+        ".param len1  = {cross*(2*clear + w + jog)}",
+        f".param rvia  = {{2*cross*{_number(VIA_RESISTANCE)}/(cuts*cuts)}}",
         "",
         "* parameter limits",
         "* A value out of range makes guard NaN, and the NaN stops the run.",
@@ -325,7 +429,6 @@ def library_text():
         f"*(ln({_number(c2)}/fill) + {_number(c3)}*fill"
         f" + {_number(c4)}*fill*fill) + guard}}",
         f".param kskin = {{sqrt({_number(math.pi * MU0)}*fr)}}",
-        ".param rlen  = {len*kskin/w}",
         "",
         "* C_ox over the shield strips and over the slots",
         f".param cshld = {{{_number(shield)}*dmean*({_number(PLATE_FACTOR)}"
@@ -340,8 +443,11 @@ def library_text():
         f".param csub  = {{{_number(EPS0 * EPS_SILICON)}*dout}}",
         "",
         "Lser  LA    mid   {lser}",
-        f"Rser  mid   LB    r={{rlen*sqrt({rho})"
-        f"/(1 - exp(-{_number(THICKNESS)}*kskin/sqrt({rho})))}} noisy=1",
+        f"Rser  mid   LB    r={{len2*kskin*sqrt({rho2})"
+        f"/(w*(1 - exp(-{_number(THICKNESS)}*kskin/sqrt({rho2}))))"
+        f" + len1*kskin*sqrt({rho1})"
+        f"/(w*(1 - exp(-{_number(TM1_THICKNESS)}*kskin/sqrt({rho1}))))"
+        f" + rvia}} noisy=1",
         "Csha  LA    SUB   {shunt*cshld}",
         "Cshb  LB    SUB   {shunt*cshld}",
         "Csla  LA    suba  {shunt*cslot}",
@@ -367,13 +473,17 @@ def write_library(path=LIBRARY):
 # Coils of the design and the deck read-back
 # ---------------------------------------------------------------------------
 
+def _drawn(device):
+    return Coil(w=device.w * 1e-6, s=device.s * 1e-6, d=device.d * 1e-6,
+                nr_r=device.nr_r)
+
+
 COILS = {
     "L_G":        Coil(w=12e-6, s=3e-6, d=129.5e-6, nr_r=4),
     "L_D":        Coil(w=10e-6, s=3e-6, d=126e-6,   nr_r=3),
     "L_S":        Coil(w=12e-6, s=3e-6, d=69.5e-6,  nr_r=1),
-    "readback_1": Coil(w=8e-6,  s=4e-6, d=184e-6,   nr_r=1),
-    "readback_2": Coil(w=8e-6,  s=4e-6, d=164e-6,   nr_r=2),
-    "readback_3": Coil(w=8e-6,  s=4e-6, d=136e-6,   nr_r=3),
+    **{f"readback_{turns}": _drawn(SpiralCell(turns).device)
+       for turns in sorted(READBACK)},
 }
 
 
@@ -613,7 +723,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("command", nargs="?", default="lib",
                         choices=("lib", "report"),
-                        help="write models/inductor2.lib (default), or "
+                        help="write models/inductor2.spice (default), or "
                              "print the figures of the datasheet")
     parser.add_argument("--out", type=Path, default=LIBRARY,
                         help="library path for the lib command")

@@ -1,0 +1,188 @@
+# ---------------------------------------------------------------------------
+# test_drawn.py   current path of drawn coils and the model against it
+# ---------------------------------------------------------------------------
+
+import math
+
+import klayout.db as kdb
+import pytest
+
+from nargen import kit
+from nargen.blocks.cell_spiral import SpiralCell
+from nargen.models import drawn, partial
+from nargen.models import inductor as ind
+from nargen.primitives.spiral import Spiral
+
+UM = 1e-6
+
+# The model's series L against the partial-inductance sum over the drawn
+# coil, relative
+SUM_TOLERANCE = 0.05
+
+
+def nearly(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def device_of(coil):
+    return Spiral(w=round(coil.w / UM, 4), s=round(coil.s / UM, 4),
+                  d=round(coil.d / UM, 4), nr_r=coil.nr_r)
+
+
+def drawn_layout(device):
+    layout = kdb.Layout()
+    layout.dbu = kit.DBU_UM
+    return layout, device.layout(layout)
+
+
+def path_of(device):
+    layout, cell = drawn_layout(device)
+    (_, tracks), = drawn.read_paths(layout, cell)
+    return tracks
+
+
+# ---------------------------------------------------------------------------
+# Path of a drawn coil
+# ---------------------------------------------------------------------------
+
+def test_path_lengths_of_the_three_turn_coil():
+    """The traced centre lines hold the model's TopMetal2 and TopMetal1
+    lengths (1632.796 and 63.196 um by hand, test_inductor)."""
+    tracks = path_of(SpiralCell(3).device)
+    metal2 = sum(track.length for track in tracks
+                 if track.layer == "TopMetal2")
+    metal1 = sum(track.length for track in tracks
+                 if track.layer == "TopMetal1")
+    assert metal2 == pytest.approx(1632.796, abs=0.5)
+    assert metal1 == pytest.approx(63.196, abs=0.2)
+
+
+@pytest.mark.parametrize("turns", [1, 2, 3])
+def test_path_runs_end_to_end(turns):
+    """Every end meets the start of the next track, but at the two pins."""
+    tracks = path_of(SpiralCell(turns).device)
+
+    def key(point):
+        return (round(point[0], 3), round(point[1], 3))
+
+    starts = [key(track.start) for track in tracks]
+    ends = [key(track.end) for track in tracks]
+    assert len(set(starts) - set(ends)) == 1
+    assert len(set(ends) - set(starts)) == 1
+
+
+def test_every_track_turns_one_way_round_the_centre():
+    for track in path_of(SpiralCell(3).device):
+        middle = ((track.start[0] + track.end[0]) / 2,
+                  (track.start[1] + track.end[1]) / 2)
+        direction = track.direction()
+        assert middle[0] * direction[1] - middle[1] * direction[0] > 0
+
+
+def test_one_lane_is_the_filament_sum():
+    tracks = path_of(SpiralCell(2).device)
+    filaments = [drawn._segment(track) for track in tracks]
+    assert drawn.path_inductance(tracks, 1) == nearly(
+        partial.inductance(filaments), 1e-9)
+
+
+def test_lanes_have_converged():
+    tracks = path_of(SpiralCell(1).device)
+    five = drawn.path_inductance(tracks, 5)
+    assert drawn.path_inductance(tracks, 9) == nearly(five, 0.002)
+
+
+def test_cut_turn_cannot_be_traced():
+    """A track cut across leaves two ends that join nothing."""
+    layout, cell = drawn_layout(SpiralCell(2).device)
+    cell.flatten(True)
+    index = layout.layer(*kit.TOPMETAL2)
+    shapes = kdb.Region(cell.shapes(index)) - kdb.Region(
+        kdb.Box(kit.um(86), kit.um(-3), kit.um(101), kit.um(3)))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(shapes)
+    with pytest.raises(drawn.ReadError, match="join nothing"):
+        drawn.read_paths(layout, cell)
+
+
+def test_cell_without_marker_fails():
+    layout = kdb.Layout()
+    with pytest.raises(drawn.ReadError, match="no IND marker"):
+        drawn.read_paths(layout, layout.create_cell("nokit_empty"))
+
+
+# ---------------------------------------------------------------------------
+# Model against the sum
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(ind.COILS))
+def test_model_within_five_percent_of_the_drawn_sum(name):
+    coil = ind.COILS[name]
+    total = drawn.drawn_inductance(device_of(coil))
+    assert abs(ind.inductance(coil) / total - 1) <= SUM_TOLERANCE
+
+
+def test_paper_coefficients_miss_the_one_turn_coil():
+    """The paper's octagonal current sheet reads 12 % above the sum for the
+    one-turn read-back coil, which the fitted coefficients mend."""
+    coil = ind.COILS["readback_1"]
+    total = drawn.drawn_inductance(device_of(coil))
+    paper = ind.inductance(coil, drawn.PAPER_SHEET_C)
+    assert paper / total - 1 > SUM_TOLERANCE
+
+
+def test_fit_recovers_known_coefficients():
+    known = (1.05, 2.0, 1.2, -1.5)
+    devices = drawn.fit_coils()[::7]
+    sums = [ind.inductance(drawn._model_coil(device), known)
+            for device in devices]
+    assert drawn.fit_sheet(devices, sums) == pytest.approx(known, rel=1e-6)
+
+
+def test_fit_of_too_few_coils_fails():
+    devices = drawn.fit_coils()[:3]
+    with pytest.raises(drawn.ReadError):
+        drawn.fit_sheet(devices, [1e-9] * 3)
+
+
+def test_fit_leaves_out_the_coils_it_is_held_to():
+    fitted = {(device.w, device.s, device.d, device.nr_r)
+              for device in drawn.fit_coils()}
+    for coil in ind.COILS.values():
+        device = device_of(coil)
+        assert (device.w, device.s, device.d, device.nr_r) not in fitted
+
+
+# ---------------------------------------------------------------------------
+# Closed ring round a coil
+# ---------------------------------------------------------------------------
+
+def test_reflected_impedance_by_hand():
+    """400 / (300 + 40j) = 1.31004 - 0.17467j ohm; Q from 100 / 5 = 20 to
+    (100 - 0.17467) / (5 + 1.31004) = 15.819."""
+    loss = drawn.RingLoss(reactance=100.0, resistance=5.0, mutual=20.0,
+                          ring_reactance=40.0, ring_resistance=300.0)
+    assert loss.added.real == nearly(1.31004, 1e-4)
+    assert loss.added.imag == nearly(-0.17467, 1e-3)
+    assert loss.quality == 20.0
+    assert loss.quality_with_ring == nearly(15.819, 1e-4)
+
+
+def test_ring_is_closed_round_the_coil():
+    device = SpiralCell(3).device
+    ring = drawn.ring_segments(device)
+    side = (device.ring.box[2] - device.ring.box[0] + device.ring.width)
+    assert sum(segment.length for segment in ring) == nearly(
+        4 * side * UM, 1e-9)
+    assert ring[0].start == ring[-1].end
+
+
+def test_ring_lowers_the_q_of_the_three_turn_coil():
+    loss = drawn.ring_loss(SpiralCell(3).device, 5.5e9)
+    assert 0.02 < 1 - loss.quality_with_ring / loss.quality < 0.5
+    assert loss.added.real > 0 > loss.added.imag
+    # the ring's Metal1 resistance: 0.110 ohm/sq over 0.3 um
+    side = (SpiralCell(3).device.ring.box[2] - SpiralCell(3).device.ring.box[0]
+            + 0.3)
+    assert loss.ring_resistance == nearly(0.110 * 4 * side / 0.3, 1e-9)
+    assert math.isfinite(loss.quality_with_ring)

@@ -37,7 +37,7 @@ The table below lists where each kind of file lives.
 | nargen/sizing/ | design equations (1) to (12), Miller factor measurement, input sizing (`python -m nargen.sizing.design`) and device study (`python -m nargen.sizing.device`) |
 | nargen/study/ | ngspice runs at the specification's corners, and the trim sizing of lna_bias (`python -m nargen.study.trim size` or `report`) |
 | nargen/build.py | writes netlists (`make views` renews cells/ and models/) and GDS |
-| nargen/models/ | the inductor2 pi model (`python -m nargen.models.inductor`) |
+| nargen/models/ | the inductor2 pi model (`python -m nargen.models.inductor`), and the partial-inductance sum over drawn coils that checks it (`python -m nargen.models.drawn report`, or `fit` for the model's coefficients) |
 | nargen/extract.py | own extraction of cells with coils (`make extract`), which Magic cannot extract |
 | nargen/checks/ | the spiral layout check (`make spiral-check`) |
 | cells/, models/ | generated schematic netlists and inductor model, committed |
