@@ -1,10 +1,10 @@
-* bias_mirror: output current for a 200 uA input
+* bias_mirror: output current for a 167 uA input
 * ---------------------------------------------------------------------------
 * IIN is pulled by the test current as the NMOS copy of lna_bias pulls it.
 * IOUT is held one V_GS above VSS, where the replica MB will sit.
 * ---------------------------------------------------------------------------
 
-.param iunit = 200u
+.param iunit = 167u
 .param vreplica = 0.65
 
 Vdd   vdd  0    {vdd}

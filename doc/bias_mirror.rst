@@ -9,7 +9,8 @@ bias_mirror datasheet
 
 ``bias_mirror`` is the 1:1 PMOS mirror that carries the reference current of
 ``lna_bias`` to the replica MB beside M1. The NMOS copy of the reference pulls
-200 uA out of IIN through the diode-connected input side, and the output side
+about 167 uA at the trimmed code (1/24 of M1's 4.0 mA, lna_bias datasheet,
+Section 1) out of IIN through the diode-connected input side, and the output side
 sources the same current from IOUT into the replica, whose gate sits about one
 V_GS above VSS.
 
@@ -38,7 +39,7 @@ does. The ports are listed in the table below.
      - ptap ring around the cell (Metal1)
    * - IIN
      - input
-     - 200 uA drawn out by the NMOS copy of ``lna_bias`` (Metal2, left edge)
+     - about 167 uA drawn out by the NMOS copy of ``lna_bias`` (Metal2, left edge)
    * - IOUT
      - output
      - mirrored current into the replica MB (Metal2, right edge)
@@ -71,7 +72,7 @@ layouts``.
 
 The mirror_spread row asks for a 1-sigma spread of at most 1 % of the mean
 output current over 40 mismatch seeds, at tt, ss and ff and at -40, 27 and
-125 C. The bench ``benches/mirror.sp`` draws 200 uA from IIN and holds IOUT at
+125 C. The bench ``benches/mirror.sp`` draws 167 uA from IIN and holds IOUT at
 0.65 V. The results are given in the table below.
 
 .. list-table:: Output current over 40 seeds
@@ -83,23 +84,23 @@ output current over 40 mismatch seeds, at tt, ss and ff and at -40, 27 and
      - Command
    * - extracted (RC)
      - worst of nine, ff, -40 C
-     - 0.299 %
+     - 0.321 %
      - ``signoff run signoff/lna.toml``
    * - extracted (RC)
      - tt, 27 C
-     - 0.270 % (197.8 uA mean)
-     - ``signoff sim signoff/lna.toml mirror --corner tt``
+     - 0.289 %
+     - ``signoff run signoff/lna.toml``
    * - schematic
      - tt, 27 C
-     - 0.306 %
+     - 0.331 %
      - ``signoff sim signoff/lna.toml mirror --schematic --corner tt``
 
-The mean output current at tt, 27 C is 197.8 uA, 1.1 % under the input,
-because the output side runs at V_SD = 0.55 V and the input side at V_SG.
-V_SG lies between 0.64 V (ff) and 0.75 V (ss) over the nine points
-(``signoff sim signoff/lna.toml mirror --schematic --corner ss``, and ``ff``,
-printed as ``vsg_v``), which leaves the output side saturated with IOUT at
-0.65 V. This offset is common to every die and is removed by the trim of
+The mean output current at tt, 27 C is 165.5 uA after extraction, 0.9 %
+under the input, because the output side runs at V_SD = 0.55 V and the
+input side at V_SG. V_SG lies between 0.60 V (ff, 125 C) and 0.72 V (ss,
+27 C) over the nine points (printed as ``vsg_v`` in each run of
+``signoff run signoff/lna.toml``), which leaves the output side saturated
+with IOUT at 0.65 V. This offset is common to every die and is removed by the trim of
 ``lna_bias``.
 
 
@@ -111,6 +112,6 @@ and sigma(beta)/beta = 0.33 % um / sqrt(WL). With WL = 5 um2 per finger and
 eight fingers a side, the difference between the sides has sigma(V_T) =
 0.49 mV and sigma(beta)/beta = 0.074 %. A DC sweep of one side
 (``tests/cases/mirror_gmid.sp``, ``PDK=ihp-sg13g2 ngspice -b`` beside the
-kit's .spiceinit) gives g_m/I_D = 5.52 /V at 200 uA, tt, 27 C. The spread is
-then sqrt((5.52 x 0.49 mV)^2 + 0.074 %^2) = 0.28 %, against 0.306 % on the
-schematic and 0.270 % after extraction at the same point.
+kit's .spiceinit) gives g_m/I_D = 6.04 /V at 167 uA, tt, 27 C. The spread is
+then sqrt((6.04 x 0.49 mV)^2 + 0.074 %^2) = 0.31 %, against 0.331 % on the
+schematic and 0.289 % after extraction at the same point.

@@ -12,8 +12,9 @@ multiplier) makes I_REF, an NMOS copy at twice MN1 pulls 2 I_REF out of
 ``bias_mirror``, and ``bias_mirror`` delivers the same current at IOUT into
 the replica MB. R_T, the resistor in the source of the wide NMOS, holds a
 4-bit thermometer trim: a higher code shorts more segments, so R_T falls and
-the current rises. Code 10 gives 200 uA at IOUT at tt, 27 C, which is
-4.0 mA in M1 at N = 20.
+the current rises. M1 has 48 fingers and MB 2, so N = 24 and M1 needs about
+167 uA at IOUT for its 4.0 mA. The trim is centred on that current at every
+corner and temperature, and code 8 reaches it at tt, 27 C.
 
 
 1. Circuit
@@ -60,11 +61,11 @@ instance per finger.
      - 4 fingers of 2/1 um (twice MN1)
    * - R0
      - rppd, 2 um wide
-     - 199.0 ohm
+     - 192.7 ohm
    * - Trim segments 1 to 15
      - rppd, 8 um wide
-     - 168.7, 158.5, 149.2, 140.3, 132.2, 124.9, 118.0, 111.7, 105.7,
-       100.5, 95.5, 91.2, 87.1, 83.8, 80.7 ohm
+     - 179.6, 168.0, 157.5, 147.7, 138.9, 130.7, 123.1, 116.3, 109.9,
+       104.0, 98.9, 94.2, 89.8, 86.3, 83.2 ohm
    * - Triode part of R_T
      - sg13_lv_nmos, gate on VDDB
      - 2 fingers of 1/0.5 um
@@ -87,9 +88,9 @@ half reaches l, so exactly the segments 1 to k are shorted at code k. Each
 step therefore closes one more switch. ``tests/test_lna_bias.py`` settles the
 decoder's transistors as switches and holds this for all 16 codes.
 
-The reference runs at I_REF = 100 uA at code 10, and MN3 doubles it, so the
-two reference branches draw 0.2 mA instead of the 0.4 mA that the plan's
-budget allows. R_T is then about twice as large, which keeps the smallest
+The reference runs at I_REF of about 85 uA at the code that trims M1, and
+MN3 doubles it, so the two reference branches draw about 0.17 mA instead of
+the 0.4 mA that the plan's budget allows. R_T is then about twice as large, which keeps the smallest
 segment well above the resistance of its switch.
 
 
@@ -99,8 +100,9 @@ segment well above the resistance of its switch.
 The output current was simulated on the schematic at tt, ss and ff and at
 -40, 27 and 125 C, at every code, with ``python -m nargen.study.trim
 report``. The same segments were run twice: with the triode NMOS in R_T, and
-with R_T of rppd only, R0 re-sized to 1112.9 ohm so that code 10 again gives
-200 uA at tt, 27 C. The results are given in the table below, in uA at IOUT.
+with R_T of rppd only, R0 re-sized to 1328.9 ohm so that code 10 again gives
+the same current at tt, 27 C. The results are given in the table below, in
+uA at IOUT.
 
 .. list-table:: Output current at codes 0, 10 and 15
    :header-rows: 1
@@ -109,35 +111,35 @@ with R_T of rppd only, R0 re-sized to 1112.9 ohm so that code 10 again gives
      - Triode in R_T, 0 / 10 / 15
      - rppd only, 0 / 10 / 15
    * - tt, -40 C
-     - 86.3 / 195.1 / 293.3
-     - 75.7 / 156.7 / 228.5
+     - 83.2 / 193.4 / 295.1
+     - 66.5 / 130.8 / 182.4
    * - tt, 27 C
-     - 98.7 / 200.6 / 274.2
-     - 96.3 / 200.0 / 286.9
+     - 95.4 / 199.1 / 275.3
+     - 84.4 / 166.6 / 231.2
    * - tt, 125 C
-     - 115.6 / 198.8 / 241.1
-     - 136.3 / 263.6 / 310.0
+     - 112.1 / 197.7 / 241.6
+     - 118.9 / 228.3 / 285.3
    * - ss, -40 C
-     - 73.0 / 169.3 / 258.1
-     - 63.0 / 132.1 / 194.1
+     - 70.2 / 167.8 / 259.7
+     - 55.2 / 109.9 / 154.1
    * - ss, 27 C
-     - 84.2 / 174.3 / 240.2
-     - 80.9 / 169.4 / 244.9
+     - 81.3 / 173.0 / 241.2
+     - 70.8 / 140.8 / 196.2
    * - ss, 125 C
-     - 99.4 / 173.0 / 210.8
-     - 115.3 / 226.1 / 269.9
+     - 96.4 / 172.1 / 211.3
+     - 100.5 / 194.4 / 246.3
    * - ff, -40 C
-     - 101.5 / 221.4 / 325.9
-     - 91.4 / 187.2 / 270.8
+     - 97.9 / 219.6 / 327.7
+     - 80.5 / 156.7 / 217.1
    * - ff, 27 C
-     - 115.0 / 227.0 / 305.9
-     - 115.7 / 237.9 / 337.6
+     - 111.2 / 225.4 / 307.1
+     - 101.4 / 198.6 / 273.7
    * - ff, 125 C
-     - 133.8 / 225.1 / 271.0
-     - 163.1 / 308.5 / 355.2
+     - 129.9 / 223.9 / 271.6
+     - 142.4 / 269.7 / 330.4
    * - spread at code 10
-     - 1.341
-     - 2.335
+     - 1.343
+     - 2.455
 
 With R_T of rppd only, the current rises 1.7 times from -40 C to 125 C at
 each corner, as the plan's rough reference did. The triode NMOS, whose
@@ -146,21 +148,67 @@ remains is mostly process (ss to ff).
 
 The current follows I = a R_T^-n. A fit over the 16 codes, with the
 unseen series resistance (triode NMOS and switches) as a second free
-parameter, gives n = 1.49 to 1.57 at -40 C and 1.73 to 1.81 at 27 C. At
+parameter, gives n = 1.49 to 1.57 at -40 C and 1.74 to 1.81 at 27 C. At
 125 C the triode NMOS carries most of R_T at the high codes, the current
-flattens there, and the fit (n = 3.7 to 3.8) describes that flattening
+flattens there, and the fit (n = 3.4 to 3.5) describes that flattening
 rather than a power law.
 
 
-3. Trim range
-=============
+3. Replica ratio and mismatch
+=============================
+
+M1 has 48 fingers of 2/0.13 um, and the ratio of M1 to MB is a ratio of
+finger counts, so MB is a whole number of M1's fingers. N = 20 would need
+2.4 fingers. N = 16 (MB of 3 fingers) would need 250 uA, which code 15 does
+not reach at ss, 125 C. N = 24 puts MB at 2 fingers and needs about 167 uA.
+
+MB's drain is held at M1's drain voltage by its own cascode MBC, 2 fingers
+with its gate on VDDA as M2's. R_B (10 kohm) carries no DC current, so M1's
+gate sits at MB's gate. ``python -m nargen.study.replica`` simulates MB,
+MBC, M1 and M2 as drawn, with L_S as its model series resistance, and
+reads I_D1 / IOUT at the nine points. The results are given in the table
+below.
+
+.. list-table:: Replica ratio and target at IOUT
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - I_D1 / IOUT over the nine points
+     - 23.19 (ss, -40 C) to 24.22 (ff, 125 C)
+   * - IOUT that gives 4.0 mA
+     - 165.2 uA (ff, 125 C) to 172.5 uA (ss, -40 C)
+   * - 1-sigma of I_D1 at a fixed IOUT (MB, MBC, M1, M2), tt, 27 C
+     - 3.95 % (3.87 % at ss, 3.97 % at ff)
+   * - 1-sigma of IOUT (lna_bias), tt, 27 C, at code 10
+     - 3.01 %
+   * - the same at code 8, the code chosen at tt, 27 C
+     - 3.22 %
+   * - 1-sigma of I_D1 at a held code, both together, at code 10
+     - 4.97 %
+   * - the same at code 8
+     - 5.10 %
+
+The mismatch figures come from 40 seeds each with the kit's mismatch
+models (``python -m nargen.study.replica`` and ``python -m
+nargen.study.trim mismatch``, which prints every code), and add in
+quadrature. The spread of IOUT falls from 4.04 % at code 0 to 2.42 % at
+code 15 as V_GS - V_T of the core devices rises. The trim sizing takes
+5.0 % as the 1-sigma MB mismatch, in place of the plan's assumed 3.7 %.
+That figure was taken at code 10, while the code chosen at tt, 27 C is 8,
+where the two together give 5.10 %. With 5.10 % the centring margins of
+Section 4 fall from 7.8 and 7.9 % to 7.5 and 7.6 %, but the span needed
+rises from 2.089 to 2.101, which the span at ff, 125 C (2.091) misses by
+0.5 %. The trim is not sized again here, and the pending row
+``nargen:study:trim_sigma`` holds it.
+
+
+4. Trim range and centring
+==========================
 
 The span of the 16 codes must be at least 1.1 times the spread of I_D1 over
-the nine points, widened at each end by 3 sigma of die mismatch of MB. The
-replica's drain-voltage error and the mismatch of MB are not simulated until
-``lna_top`` exists, so an allowance of 1.04 for the replica and the plan's
-3.7 % 1-sigma for MB at N = 20 are used. The budget is given in the table
-below.
+the nine points, widened at each end by 3 sigma of die mismatch. The budget
+is given in the table below.
 
 .. list-table:: Span budget
    :header-rows: 1
@@ -168,74 +216,162 @@ below.
    * - Term
      - Factor
    * - spread at code 10 over nine points
-     - 1.341
-   * - replica allowance
-     - 1.04
-   * - MB, (1 + 3 x 3.7 %) / (1 - 3 x 3.7 %)
-     - 1.250
+     - 1.343
+   * - replica allowance (ratio range 23.19 to 24.22)
+     - 1.045
+   * - mismatch, (1 + 3 x 5.0 %) / (1 - 3 x 5.0 %)
+     - 1.353
    * - widened spread
-     - 1.743
+     - 1.899
    * - span needed (x 1.1)
-     - 1.917
+     - 2.089
 
-The steps grow as the temperature falls, because the triode NMOS takes a
-smaller share of R_T when cold, and they are largest at ss, -40 C. The
-segments were sized with ``python -m nargen.study.trim size`` for equal steps
-of 8.8 % there, and R0 for 200 uA at code 10, tt, 27 C. At 27 C the steps are
-then 5.9 % to 7.9 %. The span and steps at each point are given in the table
-below, from the report of Section 2.
+A span alone does not place the target inside it. At each of the nine
+points, code 0 must lie at least 3 sigma below the target current of that
+point and code 15 at least 3 sigma above it, so that a die whose MB sits
+3 sigma off can still be trimmed. The segments were sized with ``python -m
+nargen.study.trim size`` for equal steps of 9.2 % at ss, -40 C, where the
+steps are largest, and R0 was then moved until the margins at the two ends
+were equal. The span, steps and centring at each point are given in the
+table below, from the report of Section 2.
 
-.. list-table:: Span and steps after sizing (schematic)
+.. list-table:: Span, steps and centring (schematic)
    :header-rows: 1
 
    * - Point
      - Span
-     - Smallest step
-     - Largest step
+     - Steps
+     - Code
+     - Code 0, code 15 against target
    * - tt, -40 C
-     - 3.398
-     - 8.47 %
-     - 8.53 %
+     - 3.548
+     - 8.76 to 8.87 %
+     - 9
+     - -51.7 %, +71.4 %
    * - tt, 27 C
-     - 2.777
-     - 6.13 %
-     - 7.74 %
+     - 2.887
+     - 6.37 to 8.07 %
+     - 8
+     - -44.2 %, +61.0 %
    * - tt, 125 C
-     - 2.086
-     - 3.47 %
-     - 6.42 %
+     - 2.155
+     - 3.61 to 6.75 %
+     - 7
+     - -33.4 %, +43.6 %
    * - ss, -40 C
-     - 3.537
-     - 8.78 %
-     - 8.82 %
+     - 3.698
+     - 9.08 to 9.15 %
+     - 10
+     - -59.3 %, +50.5 %
    * - ss, 27 C
-     - 2.852
-     - 6.27 %
-     - 7.93 %
+     - 2.968
+     - 6.52 to 8.27 %
+     - 10
+     - -52.6 %, +40.6 %
    * - ss, 125 C
-     - 2.120
-     - 3.55 %
-     - 6.55 %
+     - 2.191
+     - 3.69 to 6.89 %
+     - 10
+     - -43.2 %, +24.4 %
    * - ff, -40 C
-     - 3.212
-     - 8.02 %
-     - 8.19 %
+     - 3.348
+     - 8.31 to 8.52 %
+     - 7
+     - -42.9 %, +91.2 %
    * - ff, 27 C
-     - 2.659
-     - 5.85 %
-     - 7.46 %
+     - 2.761
+     - 6.08 to 7.79 %
+     - 6
+     - -34.4 %, +81.2 %
    * - ff, 125 C
-     - 2.026
-     - 3.35 %
-     - 6.19 %
+     - 2.091
+     - 3.49 to 6.51 %
+     - 4
+     - -21.4 %, +64.4 %
 
-Every span is above 1.917 and every step lies between 1 % and 9.5 %.
-``tests/test_trim_sizing.py`` runs the same sweep in ``make test`` and holds
-both. With R_T of rppd only, the widened spread is 3.034, the span needed
-3.338, and no point reaches it, so that form could not be trimmed.
+Every span is above 2.089, every step lies between 1 % and 9.5 %, and the
+least margin beyond 3 sigma (15.0 %), as a log ratio, is 7.8 % under
+code 0 at ff, 125 C and 7.9 % over code 15 at ss, 125 C. ``tests/test_trim_sizing.py``
+runs the same sweep in ``make test`` and holds the span, the steps and the
+centring, with a case just past the centring limit. With R_T of rppd only,
+the span needed is 3.817 and no point reaches it, so that form could not
+be trimmed.
 
 
-4. Start-up
+5. Supply sensitivity
+=====================
+
+``python -m nargen.study.trim supply`` holds the code and moves VDDB from
+1.2 V to 1.14 and 1.26 V at the nine points. The change of IOUT is given in
+the table below for codes 0, 10 and 15.
+
+.. list-table:: Change of IOUT for VDDB of 1.14 and 1.26 V, in %
+   :header-rows: 1
+
+   * - Point
+     - Code 0
+     - Code 10
+     - Code 15
+   * - tt, -40 C
+     - -6.56 / +6.25
+     - -9.35 / +9.00
+     - -12.05 / +12.08
+   * - tt, 27 C
+     - -6.39 / +6.08
+     - -9.42 / +9.18
+     - -11.74 / +11.88
+   * - tt, 125 C
+     - -6.47 / +6.19
+     - -9.65 / +9.57
+     - -11.43 / +11.70
+   * - ss, -40 C
+     - -7.27 / +6.94
+     - -10.45 / +10.12
+     - -13.47 / +13.69
+   * - ss, 27 C
+     - -7.02 / +6.69
+     - -10.39 / +10.19
+     - -12.93 / +13.23
+   * - ss, 125 C
+     - -7.01 / +6.72
+     - -10.45 / +10.44
+     - -12.34 / +12.75
+   * - ff, -40 C
+     - -5.95 / +5.65
+     - -8.32 / +7.95
+     - -10.61 / +10.48
+   * - ff, 27 C
+     - -5.84 / +5.55
+     - -8.49 / +8.21
+     - -10.54 / +10.52
+   * - ff, 125 C
+     - -6.01 / +5.72
+     - -8.87 / +8.73
+     - -10.50 / +10.63
+
+The change grows with the code because the triode NMOS, whose gate sits on
+VDDB, carries a larger share of R_T as the segments are shorted. At code 0,
+where the rppd string carries most of R_T, the change is 6.4 % at tt, 27 C,
+and it rises to 11.7 % at code 15. A 5 % move of VDDB therefore moves I_D1
+by 6 to 13 %, more than the drain_current row's window of 5 %, and a die
+must be trimmed at the supply it runs at.
+
+Three changes were simulated on the schematic and not kept:
+
+- The core and mirror devices at L = 2 um: ``python -m nargen.study.trim
+  supply`` on that variant gave 8.70 % at code 10, tt, 27 C against 9.44 %,
+  but ``python -m nargen.study.trim held`` showed the held-code drift over
+  temperature doubled to about 10 % at ff, so the longer devices were
+  dropped.
+- The triode gate on n1, the gate node of MN1: the operating point found a
+  second state near 3.5 uA, which the start-up circuit does not leave.
+- The triode gate on a diode fed from the reference: the same low-current
+  state appeared.
+
+The sensitivity is therefore unchanged, and design review R16 records it.
+
+
+6. Start-up
 ===========
 
 A stack of six weak PMOS pulls the kick node up while the loop carries no
@@ -251,7 +387,7 @@ I_REF through a replica of MN1, each driven by the DUT's own node voltages.
 ``tests/test_lna_bias.py`` holds the replica sizes to the schematic's.
 
 
-5. Sign-off results
+7. Sign-off results
 ===================
 
 ``signoff run signoff/lna.toml`` judges the four rows on the netlist that
@@ -267,11 +403,11 @@ below.
      - Point
    * - calibration (dac.step_min_pct)
      - at least 1 %
-     - 3.353 %
+     - 3.486 %
      - ff, 125 C
    * - calibration_resolution (dac.step_max_pct)
      - at most 10 %
-     - 8.819 %
+     - 9.150 %
      - ss, -40 C
    * - startup (startup.settle_us)
      - at most 20 us
@@ -279,15 +415,15 @@ below.
      - ss, -40 C
    * - startup_off (startup.branch_pct)
      - at most 1 %
-     - 0.645 %
+     - 0.672 %
      - ss, -40 C
 
 With TRIM2 tied to VSS inside the decoder (the planted fault
 ``trim_bit_stuck``), code 4 falls back to code 0 and the smallest step is
--22.3 % at ss, -40 C, so spec:calibration fails as it must.
+-23.0 % at ss, -40 C, so spec:calibration fails as it must.
 
 
-6. Layout
+8. Layout
 =========
 
 The parts are placed in one row: the trim string, the NMOS devices and the
@@ -300,63 +436,64 @@ and the 20 um long start-up PMOS sit side by side, and a second row would
 roughly halve it.
 
 
-7. Held code over temperature
+9. Held code over temperature
 =============================
 
 A tester trims a die once, at 27 C, and the die keeps that code while it
 warms or cools (second review, case 4). ``python -m nargen.study.trim held``
 runs the dac bench on the schematic at tt, ss and ff from -40 C to 125 C in
 steps of 15 C and at 27 C, picks at 27 C the code whose IOUT lies nearest
-200 uA, and holds it. The current at each temperature is given in the
-table below as a share of 200 uA, from that run.
+166.7 uA (4.0 mA / 24), and holds it. The current at each temperature is
+given in the table below as a share of 166.7 uA, from that run.
 
-.. list-table:: IOUT with the 27 C code held, in % of 200 uA
+.. list-table:: IOUT with the 27 C code held, in % of 166.7 uA
    :header-rows: 1
 
    * - Temperature
-     - tt, code 10
-     - ss, code 12
-     - ff, code 8
+     - tt, code 7
+     - ss, code 9
+     - ff, code 6
    * - -40 C
-     - -2.46
-     - +0.19
-     - -5.19
+     - -9.83
+     - -7.68
+     - -4.40
    * - -10 C
-     - -0.93
-     - +0.23
-     - -2.72
+     - -6.68
+     - -5.44
+     - -0.85
    * - 27 C
-     - +0.29
-     - -0.47
-     - -0.11
+     - -3.19
+     - -3.28
+     - +3.26
    * - 65 C
-     - +0.62
-     - -2.01
-     - +1.78
+     - -0.36
+     - -1.93
+     - +6.83
    * - 95 C
-     - +0.25
-     - -3.72
-     - +2.65
+     - +1.23
+     - -1.52
+     - +9.03
    * - 125 C
-     - -0.60
-     - -5.72
-     - +3.01
+     - +2.27
+     - -1.62
+     - +10.71
 
 The triode NMOS in R_T holds the drift far under the 35 % rise that the
 plan's rough reference would give, but the drift depends on the code. The
-current falls with temperature at the high codes that a slow die needs, and
-rises at the low codes of a fast die, so a held code leaves the
-drain_current row's window of 5 % about the target at ss, 125 C (-5.72 %)
-and at ff, -40 C (-5.19 %). At tt the held code is 10, and the currents of
-this run at -40, 27 and 125 C equal those of code 10 in Section 2.
+current rises with temperature at the low code of a fast die by 7.2 % from
+27 C to 125 C, and falls by 6.9 % from 27 C to -40 C at tt. With the
+offset of the 27 C code from 166.7 uA added, a held code leaves the
+drain_current row's window of 5 % about the target at ff above 35 C (up to
++10.71 % at 125 C), at tt below 20 C (-9.83 % at -40 C) and
+at ss below 5 C (-7.68 % at -40 C).
 
 A code found at 27 C may already be up to half a step off the target, so a
 die is only sure to stay in the window while it drifts by less than 5 % less
-half the largest step at 27 C. That margin is 1.04 % at ss, 1.13 % at tt and
-1.27 % at ff. Of the swept points, the held current stays within it from
-20 C to 50 C at ff, from -40 C to 50 C at ss and from 5 C to 125 C at tt.
-Over all three corners, a die trimmed at 27 C is sure to stay in the window
-only from 20 C to 50 C, to the 15 C spacing of this schematic run.
+half the largest step at 27 C. That margin is 0.86 % at ss, 0.96 % at tt and
+1.11 % at ff. Of the swept points, the held current stays within it only
+from 20 C to 35 C at each of the three corners, so a die trimmed at 27 C is
+sure to stay in the window only over that range, to the spacing of this
+schematic run.
 
 These figures are of ``lna_bias`` alone, on the schematic, for a die
 without mismatch. The temperature drift of the copy from MB into M1 and of

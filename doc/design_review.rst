@@ -245,11 +245,11 @@ that fails it, so each is rated high. The cases are listed in the table below.
        with the code held, at each corner.
      - Calibration routine and ``lna_top`` benches for the held-code sweep,
        and the datasheet. The held-code sweep of ``lna_bias`` alone
-       (``python -m nargen.study.trim held``, lna_bias datasheet, Section 7)
+       (``python -m nargen.study.trim held``, lna_bias datasheet, Section 9)
        holds in part: the triode NMOS in R_T removes the 35 % rise, but with
-       the 27 C code held IOUT leaves the 5 % window at ss, 125 C (-5.72 %)
-       and at ff, -40 C (-5.19 %), and a die trimmed at 27 C is sure to stay
-       in it only from 20 C to 50 C.
+       the 27 C code held IOUT leaves the 5 % window about 166.7 uA at ff,
+       125 C (+10.71 %), tt, -40 C (-9.83 %) and ss, -40 C (-7.68 %), and a
+       die trimmed at 27 C is sure to stay in it only from 20 C to 35 C.
      - Open, not built yet. Held in the pending rows
        ``nargen:calibration:routine`` and ``nargen:doc:datasheet``.
 
@@ -287,7 +287,8 @@ and its noise test must compare one coil against 4kTR.
 ===============================
 
 The findings R10 to R18 are those of the second round of the design review
-of the plan, made after the bias, sizing and spiral work had landed. The
+of the plan, made after the bias, sizing and spiral work had landed. R19
+was found in the same review, in the checks of the sizing study. The
 plan was amended for each of them and no requirement was eased. The
 findings are listed in the table below.
 
@@ -309,7 +310,11 @@ findings are listed in the table below.
      - L_S is set from the simulated Re(Z_in) of the cascode as drawn, at
        every corner.
      - Table of Re(Z_in) against L_S in the sizing study; row ``s11``.
-     - Open. The input sizing repair will cover it.
+     - Fixed in the sizing study. L_S is a one-turn coil of 0.395 nH whose
+       size was searched until the simulated Re(Z_in) of the per-finger
+       cascode is 50.0 ohm at tt, 27 C; it lies from 46.8 to 51.6 ohm at
+       the nine points (``python -m nargen.sizing.match zin``). Open: the
+       ``s11`` row on ``lna_top``.
    * - R11
      - L_G sized to M1's capacitance alone put the input resonance at
        4.65 GHz, because each coil carries about 90 fF at each end.
@@ -317,7 +322,11 @@ findings are listed in the table below.
      - L_G is sized with every capacitance at the gate node.
      - S11 over the band with model coils at three corners in the sizing
        study; row ``s11``.
-     - Open. The input sizing repair will cover it.
+     - Fixed in the sizing study. L_G is a 3-turn coil of 3.132 nH sized
+       with every capacitance at the gate node, and S11 is -12.4 dB or
+       better over the band at the nine points with a stand-in output load
+       (``python -m nargen.sizing.match s11``). Open: the ``s11`` row on
+       ``lna_top``.
    * - R12
      - N = 20 needs 2.4 fingers of MB, N = 16 needs more current than code
        15 gives at ss, 125 C, and the trim test checked only the span ratio.
@@ -325,14 +334,29 @@ findings are listed in the table below.
      - N = 24, and the target lies 3 sigma inside both end codes at each of
        the nine points.
      - Trim sizing test with the per-point rule and a case just past it.
-     - Open. The input sizing repair will cover it.
+     - Fixed. N = 24 with MB at two fingers and its own cascode, and the
+       per-point targets come from the simulated replica
+       (``python -m nargen.study.replica``). The trim was sized again and
+       centred, and ``tests/test_trim_sizing.py`` holds code 0 at least
+       3 sigma below and code 15 at least 3 sigma above the target at the
+       nine points (least margins 7.8 and 7.9 % beyond those windows),
+       with the rule's cases just past each limit in
+       ``tests/test_study.py``.
    * - R13
      - The mismatch of I_D1 at a held code is 5.0 % 1-sigma with MB at two
        fingers, not the 3.7 % the trim sizing assumes.
      - medium
      - The measured sigma replaces the assumed one in the trim sizing.
      - Monte Carlo of the replica; trim sizing test.
-     - Open. The input sizing repair will cover it.
+     - Partly fixed. Over 40 seeds at tt, 27 C the replica, M1 and M2 give
+       3.95 % 1-sigma and ``lna_bias`` 3.01 % at code 10, 4.97 % together
+       (``python -m nargen.study.replica``, ``python -m nargen.study.trim
+       mismatch``), and the trim sizing takes 5.0 %. At code 8, the code
+       chosen at tt, 27 C, ``lna_bias`` gives 3.22 % and the two 5.10 %,
+       with which the span at ff, 125 C is 0.5 % under the sizing rule
+       (lna_bias datasheet, Section 3). Open: pending row
+       ``nargen:study:trim_sigma``. The ``lna_top`` row
+       ``drain_current_mismatch`` holds every seed after its own trim.
    * - R14
      - One CI run calibrates ``lna_top`` about 183 times, 55 CPU-minutes
        with a reset for each code.
@@ -354,7 +378,12 @@ findings are listed in the table below.
      - medium
      - A held-code sweep over supply and temperature sets the re-trim rule.
      - Held-code sweep of ``lna_top``; crossings at 1.14 V.
-     - Open. The ``lna_top`` held-code work will cover it.
+     - Partly covered. The held-code change of IOUT for VDDB of 1.14 and
+       1.26 V is measured at the nine points (``python -m nargen.study.trim
+       supply``, lna_bias datasheet). Longer core devices and a triode
+       gate fed from the reference were tried and not kept (same
+       datasheet). Open: the held-code sweep of ``lna_top`` and the
+       re-trim rule.
    * - R17
      - The model's current-sheet L and the Wheeler estimate agreed within
        1 % while a partial-inductance sum over the drawn coil read 5 to 14 %
@@ -383,12 +412,33 @@ findings are listed in the table below.
        w and s just inside and past 2 %, a turn fewer, both side flats of
        the 3-turn coil widened, contacts removed, one strip cut free.
      - Fixed.
+   * - R19
+     - Four sizing and study checks could be wrong without a test failing.
+       ``miller.bias_for`` returned about 1.2 V when 4 mA lay outside its
+       bracket, so ``measure`` reported k, C_gs and g_m at the wrong bias.
+       ``design.fingers_for`` returned 9 fingers of 2 fF for 16 fF.
+       ``design.choose`` had no test. The held-code report's largest step
+       was tested only with equal steps, so ``min`` in its place passed.
+     - medium
+     - ``bias_for`` raises when the current lies outside its bracket, and
+       ``measure`` stops there. ``fingers_for`` returns the least whole
+       count that reaches the capacitance asked for.
+     - ``tests/test_miller.py`` (bracket ends, a current under and over
+       the bracket, one finger that can't reach 4 mA, garbled currents;
+       finger counts just below, at and just above a whole number);
+       ``tests/test_design.py`` (``choose`` against a hand-computed case
+       and at a whole number of fingers); ``tests/test_study.py`` (the
+       largest step with one step of 6 % among steps of 4 %, low and high
+       in the codes).
+     - Fixed.
 
 
 4. Status
 =========
 
-R3 and R8 are covered, and S3, R17 and R18 are fixed. R1, R4 and R5 are
+R3 and R8 are covered, and S3, R12, R17, R18 and R19 are fixed. R13 is
+fixed but for the sigma at the chosen code. R10 and
+R11 are fixed in the sizing study and wait for the ``s11`` row. R1, R4 and R5 are
 partly covered: R1 by the trim sizing of ``lna_bias`` and its two rows, R4
 by the per-finger schematics and the sizing study's C_gg comparison, R5 by
 the inductor model and the own extraction of the read-back coils. Every other row, and the

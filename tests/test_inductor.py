@@ -124,9 +124,9 @@ def test_current_sheet_within_ten_percent_of_wheeler(name):
 
 
 def test_design_coils_near_their_targets():
-    assert ind.inductance(ind.COILS["L_G"]) == nearly(3.91e-9, 0.02)
-    assert ind.inductance(ind.COILS["L_D"]) == nearly(2.17e-9, 0.02)
-    assert ind.inductance(ind.COILS["L_S"]) == nearly(0.14e-9, 0.02)
+    assert ind.inductance(ind.COILS["L_G"]) == nearly(3.13e-9, 0.02)
+    assert ind.inductance(ind.COILS["L_D"]) == nearly(2.23e-9, 0.02)
+    assert ind.inductance(ind.COILS["L_S"]) == nearly(0.395e-9, 0.02)
 
 
 def test_readback_coils_are_the_drawn_ones():

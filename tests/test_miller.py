@@ -44,30 +44,120 @@ def test_k_by_hand_needs_every_value():
 
 
 # ---------------------------------------------------------------------------
+# Gate bias search
+# ---------------------------------------------------------------------------
+
+def _square_law(monkeypatch):
+    """Drain current of 10 mA/V^2 above 0.4 V, 1 nA under it."""
+    def current(width, count, gate_bias, rf, corner, temp):
+        return max(1e-9, 10e-3 * max(0.0, gate_bias - 0.4) ** 2)
+    monkeypatch.setattr(miller, "_drain_current", current)
+
+
+def test_bias_for_finds_the_square_law_voltage(monkeypatch):
+    _square_law(monkeypatch)
+    # 4 mA at 0.4 + sqrt(0.4) = 1.032456 V
+    assert miller.bias_for(2.0, 48) == pytest.approx(1.032456, abs=1e-5)
+
+
+@pytest.mark.parametrize("current, found", [
+    (10e-3 * 0.8 ** 2 * (1 - 1e-6), True),
+    (10e-3 * 0.8 ** 2 * (1 + 1e-6), False),
+    (1e-9 * (1 + 1e-6),            True),
+    (1e-9,                         False),
+])
+def test_bias_for_bracket_ends(monkeypatch, current, found):
+    _square_law(monkeypatch)
+    if found:
+        assert 0.2 <= miller.bias_for(2.0, 48, current) <= 1.2
+    else:
+        with pytest.raises(runner.SimulationError, match="outside"):
+            miller.bias_for(2.0, 48, current)
+
+
+@pytest.mark.parametrize("current", ["4m", None, 0.0, -4e-3, float("nan")])
+def test_bias_for_refuses_a_garbled_current(monkeypatch, current):
+    _square_law(monkeypatch)
+    with pytest.raises(ValueError):
+        miller.bias_for(2.0, 48, current)
+
+
+def test_one_finger_cannot_reach_4_ma():
+    with pytest.raises(runner.SimulationError, match="outside"):
+        miller.bias_for(2.0, 1)
+
+
+def test_a_current_under_the_bracket_is_refused():
+    with pytest.raises(runner.SimulationError, match="outside"):
+        miller.bias_for(2.0, 1, current=1e-15)
+
+
+def test_measure_stops_at_a_bias_outside_the_bracket():
+    with pytest.raises(runner.SimulationError):
+        miller.measure(2.0, 1)
+
+
+# ---------------------------------------------------------------------------
 # Finger search
 # ---------------------------------------------------------------------------
 
-class Fake:
-    def __init__(self, fingers):
-        self.c_in = 2e-15 * fingers
+def per_finger(count):
+    return 2e-15 * count
 
 
-@pytest.fixture
-def fake(monkeypatch):
-    monkeypatch.setattr(miller, "measure", lambda width, count: Fake(count))
+@pytest.mark.parametrize("needed, fingers", [
+    (per_finger(8) * (1 - 1e-9), 8),
+    (per_finger(8),              8),
+    (per_finger(8) * (1 + 1e-9), 9),
+    (per_finger(1),              1),
+    (per_finger(1) * 0.5,        1),
+    (per_finger(200),            200),
+])
+def test_fingers_round_a_whole_count(needed, fingers):
+    assert design.fingers_for(per_finger, needed) == fingers
 
 
-def test_fingers_at_exact_capacitance(fake):
-    assert design.fingers_for(2.0, 2e-15 * 50) == 50
+@pytest.mark.parametrize("needed, fingers", [
+    (per_finger(8) * (1 - 1e-9), None),
+    (per_finger(8),              None),
+    (per_finger(8) * (1 + 1e-9), 9),
+])
+def test_fingers_above_a_least_count(needed, fingers):
+    if fingers is None:
+        with pytest.raises(ValueError, match="fewer may do"):
+            design.fingers_for(per_finger, needed, least=8)
+    else:
+        assert design.fingers_for(per_finger, needed, least=8) == fingers
 
 
-def test_fingers_just_past_capacitance(fake):
-    assert design.fingers_for(2.0, 2e-15 * 50 + 1e-18) == 51
-
-
-def test_fingers_beyond_search_fail(fake):
+@pytest.mark.parametrize("least, most", [(8, 8), (9, 8), (0, 8), (1.5, 8),
+                                         (1, "200")])
+def test_fingers_refuse_a_garbled_range(least, most):
     with pytest.raises(ValueError):
-        design.fingers_for(2.0, 2e-15 * 201)
+        design.fingers_for(per_finger, 16e-15, least, most)
+
+
+def test_fingers_beyond_search_fail():
+    with pytest.raises(ValueError, match="200 fingers"):
+        design.fingers_for(per_finger, per_finger(200) * (1 + 1e-9))
+
+
+@pytest.mark.parametrize("needed", [0.0, -1e-15, "16f", None,
+                                    float("nan"), float("inf")])
+def test_fingers_refuse_a_garbled_target(needed):
+    with pytest.raises(ValueError):
+        design.fingers_for(per_finger, needed)
+
+
+@pytest.mark.parametrize("broken", [float("nan"), -1e-15, 0.0, "2f", None])
+def test_fingers_refuse_a_garbled_capacitance(broken):
+    with pytest.raises(ValueError, match="C_in"):
+        design.fingers_for(lambda count: broken, 16e-15)
+
+
+def test_fingers_need_the_capacitance_function():
+    with pytest.raises(TypeError):
+        design.fingers_for(16e-15)
 
 
 def test_series_is_symmetric():
@@ -101,7 +191,8 @@ def test_measure_refuses_a_negative_capacitance(monkeypatch):
                "drain_current": 4e-3, "m2_gm": 1e-3, "m2_gmb": 1e-4,
                **{f"m1_{name}": 1e-15 for name in miller.OP_VALUES}}
     monkeypatch.setattr(miller, "bias_for",
-                        lambda width, count, current, rf: 0.6)
-    monkeypatch.setattr(miller, "_run", lambda text, want: figures)
+                        lambda width, count, current, rf, corner, temp: 0.6)
+    monkeypatch.setattr(miller, "_run",
+                        lambda text, want, corner, temp: figures)
     with pytest.raises(runner.SimulationError):
         miller.measure(2.0, 8)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import functools
+import math
 import io
 import re
 import subprocess
@@ -415,9 +416,9 @@ def test_spread_refuses_dead_point(position, dead):
 
 
 def test_widened_adds_replica_and_three_sigma_mismatch():
-    mismatch = (1 + 3 * 0.037) / (1 - 3 * 0.037)
-    assert trim.widened(1.0) == pytest.approx(1.04 * mismatch, rel=1e-12)
-    assert trim.widened(1.3) == pytest.approx(1.3 * 1.04 * mismatch,
+    mismatch = (1 + 3 * 0.050) / (1 - 3 * 0.050)
+    assert trim.widened(1.0) == pytest.approx(1.045 * mismatch, rel=1e-12)
+    assert trim.widened(1.3) == pytest.approx(1.3 * 1.045 * mismatch,
                                               rel=1e-12)
 
 
@@ -490,7 +491,7 @@ def test_fit_refuses_dead_code(code):
 
 # Code 10 spans 100 to 120 uA over the points, which sets the span rule
 SPREAD      = 1.2
-NEED        = 1.1 * SPREAD * 1.04 * (1 + 3 * 0.037) / (1 - 3 * 0.037)
+NEED        = 1.1 * SPREAD * 1.045 * (1 + 3 * 0.050) / (1 - 3 * 0.050)
 STARTS      = (100.0, 120.0, 105.0, 115.0, 102.0, 118.0, 108.0, 112.0)
 PROBE_START = 110.0
 LOW_RISE    = 3.5
@@ -655,14 +656,14 @@ def test_pick_code_takes_the_nearer_ratio(below, above, picked, lower_code):
     low, high = (8, 9) if lower_code else (9, 8)
     currents = codes_with({low: below, high: above})
     expected = low if picked == "below" else high
-    assert trim.pick_code(currents) == expected
+    assert trim.pick_code(currents, 200.0) == expected
 
 
 def test_pick_code_takes_the_lower_code_on_a_tie():
     currents = codes_with({8: 200 / 1.05, 9: 200 * 1.05})
-    assert trim.pick_code(currents) == 8
+    assert trim.pick_code(currents, 200.0) == 8
     currents = codes_with({8: 200 * 1.05, 9: 200 / 1.05})
-    assert trim.pick_code(currents) == 8
+    assert trim.pick_code(currents, 200.0) == 8
 
 
 @pytest.mark.parametrize("currents", [
@@ -687,7 +688,7 @@ def held_table():
 
 
 def test_held_code_ratios_to_target_and_trim_value():
-    code, to_target, to_trimmed = trim.held_code(held_table(), "ss")
+    code, to_target, to_trimmed = trim.held_code(held_table(), "ss", target=200.0)
     assert code == 10
     assert to_target == pytest.approx({-40: 1.01, 27: 1.0, 125: 0.96})
     assert to_trimmed == pytest.approx({-40: 1.01, 27: 1.0, 125: 0.96})
@@ -696,7 +697,7 @@ def test_held_code_ratios_to_target_and_trim_value():
 def test_held_code_trimmed_off_target():
     table = {point: [value * 1.01 for value in currents]
              for point, currents in held_table().items()}
-    code, to_target, to_trimmed = trim.held_code(table, "ss")
+    code, to_target, to_trimmed = trim.held_code(table, "ss", target=200.0)
     assert code == 10
     assert to_target[125] == pytest.approx(0.96 * 1.01)
     assert to_trimmed[125] == pytest.approx(0.96)
@@ -706,9 +707,9 @@ def test_held_code_refuses_missing_trim_temperature():
     table = held_table()
     del table[("ss", 27)]
     with pytest.raises(ValueError):
-        trim.held_code(table, "ss")
+        trim.held_code(table, "ss", target=200.0)
     with pytest.raises(ValueError):
-        trim.held_code(held_table(), "nokit")
+        trim.held_code(held_table(), "nokit", target=200.0)
 
 
 RATIOS = {-40: 1.0, -25: 1.0, 27: 1.0, 80: 1.0, 125: 1.0}
@@ -757,7 +758,7 @@ def test_held_window_refuses_missing_trim_temperature():
 
 def test_held_report_names_code_and_windows():
     out = io.StringIO()
-    trim.held_report(held_table(), out=out)
+    trim.held_report(held_table(), out=out, target=200.0)
     text = out.getvalue()
     assert "ss: code 10 at 27 C" in text
     assert "   125 C   -4.00 % of 200 uA   -4.00 % of the 27 C value" in text
@@ -771,6 +772,154 @@ def test_held_report_names_code_and_windows():
 def test_held_report_says_where_half_a_step_fills_the_window():
     base = [200.0 * 1.11 ** (code - 10) for code in range(16)]
     out = io.StringIO()
-    trim.held_report({("ss", 27): base, ("ss", 125): base}, out=out)
+    trim.held_report({("ss", 27): base, ("ss", 125): base}, out=out,
+                     target=200.0)
     assert "drift: half the largest step, 5.50 %, fills the row's window" \
         in out.getvalue()
+
+
+# ---------------------------------------------------------------------------
+# Mismatch sections and seeds
+# ---------------------------------------------------------------------------
+
+def test_header_with_a_seed_loads_the_mismatch_sections():
+    text = runner.header("ss", 27, seed=7)
+    for section in ("mos_ss_mismatch", "res_wcs_mismatch",
+                    "cap_wcs_mismatch"):
+        assert f" {section}" in text
+    assert ".option seed=7" in text
+    assert "mismatch" not in runner.header("ss", 27)
+    assert "seed" not in runner.header("ss", 27)
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, "7", True])
+def test_header_refuses_a_garbled_seed(seed):
+    with pytest.raises(SimulationError):
+        runner.header("tt", 27, seed=seed)
+
+
+def test_seeded_run_draws_a_die(tmp_path):
+    """One rppd under the corner's mismatch gives another value at each
+    seed, and the same value again for the same seed."""
+    bench = tmp_path / "rppd.sp"
+    bench.write_text("* one rppd in mismatch\n"
+                     "V1 a 0 1\nX1 a 0 0 rppd w=0.5e-6 l=2e-6\n"
+                     ".control\nop\nlet r = 1 / -i(v1)\necho r_ohm = $&r\n"
+                     ".endc\n.end\n")
+    cell = tmp_path / "empty.spice"
+    cell.write_text("*\n")
+
+    def value(seed):
+        return runner.simulate(bench, cell, "tt", 27, seed=seed,
+                               want=("r_ohm",)).figures["r_ohm"]
+
+    first, again, other = value(1), value(1), value(2)
+    assert first == again
+    assert first != other
+
+
+# ---------------------------------------------------------------------------
+# Centring of the trim on M1's target
+# ---------------------------------------------------------------------------
+
+def centring_table(low=100.0, high=250.0):
+    currents = [low * (high / low) ** (code / 15) for code in range(16)]
+    return {("tt", 27): currents, ("ss", 125): list(currents)}
+
+
+TARGETS = {("tt", 27): 160.0, ("ss", 125): 160.0}
+
+
+def test_centring_met_inside_both_windows():
+    assert trim.centring_faults(centring_table(), TARGETS, 0.05) == []
+
+
+@pytest.mark.parametrize("low, inside", [(160.0 * 0.85 - 0.01, True),
+                                         (160.0 * 0.85 + 0.01, False)])
+def test_centring_of_code_0_at_its_limit(low, inside):
+    faults = trim.centring_faults(centring_table(low=low), TARGETS, 0.05)
+    assert (faults == []) == inside
+    assert all("code 0" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("high, inside", [(160.0 * 1.15 + 0.01, True),
+                                          (160.0 * 1.15 - 0.01, False)])
+def test_centring_of_code_15_at_its_limit(high, inside):
+    faults = trim.centring_faults(centring_table(high=high), TARGETS, 0.05)
+    assert (faults == []) == inside
+    assert all("code 15" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_centring_finds_the_point_whose_target_is_off(order):
+    """Two unequal targets, in both orders: only the higher one has code
+    15 too near."""
+    points = [("tt", 27), ("ss", 125)]
+    wanted = {points[order]: 160.0, points[1 - order]: 220.0}
+    faults = trim.centring_faults(centring_table(), wanted, 0.05)
+    assert len(faults) == 1 and str(points[1 - order]) in faults[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_centring_margins_take_the_least(order):
+    points = [("tt", 27), ("ss", 125)]
+    wanted = {points[order]: 160.0, points[1 - order]: 170.0}
+    below, above = trim.centring_margins(centring_table(), wanted, 0.05)
+    assert below == pytest.approx(math.log(160.0 * 0.85 / 100.0))
+    assert above == pytest.approx(math.log(250.0 / (170.0 * 1.15)))
+
+
+def test_centring_refuses_missing_or_garbled_input():
+    with pytest.raises(ValueError):
+        trim.centring_faults(centring_table(), {("tt", 27): 160.0}, 0.05)
+    with pytest.raises(ValueError):
+        trim.centring_faults({}, {}, 0.05)
+    with pytest.raises(ValueError):
+        trim.centring_faults(centring_table(), TARGETS, 0.34)
+    table = centring_table()
+    table[("tt", 27)] = table[("tt", 27)][:15]
+    with pytest.raises(ValueError):
+        trim.centring_faults(table, TARGETS, 0.05)
+
+
+# ---------------------------------------------------------------------------
+# Drift margin and supply change
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where", [2, 12])
+def test_drift_margin_takes_the_largest_step(where):
+    """Steps of 4 % but one of 6 %, low or high in the codes: half of it
+    leaves 2 % of the 5 % window."""
+    rises = [1.04] * 15
+    rises[where] = 1.06
+    currents = [100.0]
+    for rise in rises:
+        currents.append(currents[-1] * rise)
+    low, high = trim.drift_margin(currents, 0.95, 1.05)
+    assert low == pytest.approx(0.98) and high == pytest.approx(1.02)
+
+
+def supply_runs():
+    base = [100.0 + code for code in range(16)]
+    return {("tt", 27, 1.2): base,
+            ("tt", 27, 1.14): [value * 0.9 for value in base],
+            ("tt", 27, 1.26): [value * 1.08 for value in base]}
+
+
+def test_supply_change_of_a_held_code():
+    change = trim.supply_change(supply_runs(), code=10)
+    assert change[("tt", 27)] == pytest.approx({1.14: -10.0, 1.26: 8.0})
+
+
+def test_supply_change_needs_the_nominal_run():
+    runs = supply_runs()
+    del runs[("tt", 27, 1.2)]
+    with pytest.raises(ValueError):
+        trim.supply_change(runs)
+
+
+def test_supply_change_refuses_a_dead_code():
+    runs = supply_runs()
+    runs[("tt", 27, 1.14)][10] = 0.0
+    with pytest.raises(ValueError):
+        trim.supply_change(runs, code=10)

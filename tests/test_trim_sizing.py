@@ -38,6 +38,22 @@ def test_smallest_step_at_least_one_percent(table):
     assert not low, f"steps under 1 % at {low}"
 
 
-def test_code_ten_near_200_ua_at_tt(table):
-    assert table[("tt", 27)][trim.NOMINAL_CODE] == pytest.approx(
-        trim.NOMINAL_IOUT_UA, rel=0.05)
+def test_tt_trims_well_inside_the_codes(table, targets):
+    """The code nearest the target at tt, 27 C leaves four codes or more
+    to either end."""
+    assert 4 <= trim.pick_code(table[("tt", 27)], targets[("tt", 27)]) <= 11
+
+
+@pytest.fixture(scope="module")
+def targets():
+    return trim.targets()
+
+
+def test_target_lies_three_sigma_inside_both_end_codes(table, targets):
+    faults = trim.centring_faults(table, targets)
+    assert not faults, "; ".join(faults)
+
+
+def test_targets_follow_n_24(targets):
+    for point, target in targets.items():
+        assert target == pytest.approx(4000.0 / 24, rel=0.05), point

@@ -13,7 +13,7 @@ from nargen.primitives.mirror import Mirror
 NAME = "bias_mirror"
 PORTS = ("VDD", "VSS", "IIN", "IOUT")
 
-# Unit current 200 uA; size set by the mirror_spread row
+# Unit current about 167 uA; size set by the mirror_spread row
 MIRROR = Mirror(kind="pmos", finger_width=5.0, length=1.0, units=(4, 4),
                 dummies=1, style="common_centroid")
 

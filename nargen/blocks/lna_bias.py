@@ -16,21 +16,22 @@ PORTS = ("VDDB", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IOUT")
 # Sizes
 # ---------------------------------------------------------------------------
 
-# Reference: 1:1 PMOS pair over NMOS 1:K with K = 4, I_REF 100 uA at code 10
+# Reference: 1:1 PMOS pair over NMOS 1:K with K = 4, I_REF about 85 uA at
+# the code that trims M1 to 4.0 mA
 CORE_PMOS = Mirror(kind="pmos", finger_width=5.0, length=1.0, units=(4, 4),
                    dummies=1, style="common_centroid")
 MN1 = RfTransistor("nmos", finger_width=2.0, length=1.0, fingers=2)
 MN2 = RfTransistor("nmos", finger_width=2.0, length=1.0, fingers=8)
 
-# NMOS copy at twice MN1, 200 uA into bias_mirror
+# NMOS copy at twice MN1, about 170 uA into bias_mirror for N = 24
 MN3 = RfTransistor("nmos", finger_width=2.0, length=1.0, fingers=4)
 
 # R_T: R0, fifteen trim segments (ohm), and a triode NMOS whose resistance
 # follows 1/mobility, so I_REF stays near flat over temperature
 # values from python -m nargen.study.trim size
-R0_OHM = 199.0
-SEGMENT_OHM = (168.7, 158.5, 149.2, 140.3, 132.2, 124.9, 118.0, 111.7,
-               105.7, 100.5, 95.5, 91.2, 87.1, 83.8, 80.7)
+R0_OHM = 192.7
+SEGMENT_OHM = (179.6, 168.0, 157.5, 147.7, 138.9, 130.7, 123.1, 116.3,
+               109.9, 104.0, 98.9, 94.2, 89.8, 86.3, 83.2)
 SEGMENT_WIDTH = 8.0
 R0_WIDTH = 2.0
 TRIODE = RfTransistor("nmos", finger_width=1.0, length=0.5, fingers=2)

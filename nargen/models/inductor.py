@@ -479,9 +479,9 @@ def _drawn(device):
 
 
 COILS = {
-    "L_G":        Coil(w=12e-6, s=3e-6, d=129.5e-6, nr_r=4),
-    "L_D":        Coil(w=10e-6, s=3e-6, d=126e-6,   nr_r=3),
-    "L_S":        Coil(w=12e-6, s=3e-6, d=69.5e-6,  nr_r=1),
+    "L_G":        Coil(w=12e-6, s=3e-6, d=178.83e-6, nr_r=3),
+    "L_D":        Coil(w=12e-6, s=3e-6, d=130e-6,   nr_r=3),
+    "L_S":        Coil(w=16e-6, s=3e-6, d=178.37e-6, nr_r=1),
     **{f"readback_{turns}": _drawn(SpiralCell(turns).device)
        for turns in sorted(READBACK)},
 }

@@ -3,11 +3,10 @@
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass
+from typing import Optional
 
 import hdl21 as h
 from hdl21.prefix import µ
-from ihp_hdl21.pdk_data import IhpMosParams
-from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
 
 from nargen import kit
 from nargen.kit import RULE
@@ -15,7 +14,37 @@ from nargen.primitives import draw
 from nargen.primitives.views import one_module
 from nargen.primitives.fingers import FingerRow, check_strap
 
-DEVICES = {"nmos": LV_NMOS, "pmos": LV_PMOS}
+
+# ---------------------------------------------------------------------------
+# Kit devices
+# ---------------------------------------------------------------------------
+
+# ihp_hdl21's IhpMosParams has no rfmode, and a netlist can't hold two
+# external modules of one name, so every MOS of nargen is written through
+# these. An rfmode of None is left off the instance line, which keeps the
+# netlists of the earlier cells as they were.
+@h.paramclass
+class MosParams:
+    """Instance parameters of sg13_lv_nmos and sg13_lv_pmos."""
+
+    w = h.Param(dtype=h.Scalar, desc="finger width")
+    l = h.Param(dtype=h.Scalar, desc="gate length")
+    ng = h.Param(dtype=h.Scalar, desc="fingers", default=1)
+    m = h.Param(dtype=h.Scalar, desc="multiplier", default=1)
+    rfmode = h.Param(dtype=Optional[int], desc="kit RF card when 1",
+                     default=None)
+
+
+def _kit_mos(name):
+    return h.ExternalModule(
+        domain="ihp", name=name, desc=f"SG13G2 {name}",
+        port_list=[h.Port(name=port) for port in ("d", "g", "s", "b")],
+        paramtype=MosParams)
+
+
+DEVICES = {"nmos": _kit_mos("sg13_lv_nmos"),
+           "pmos": _kit_mos("sg13_lv_pmos")}
+RFMODES = (0, 1)
 
 # Gate tie outside the active area, one Metal1 width wide
 SIDE_STRAP_WIDTH = 0.26
@@ -26,10 +55,11 @@ GATE_PAD_LIFT = 0.1
 GATE_PAD_HALF = 0.2
 
 
-def finger_device(kind, finger_width, length):
+def finger_device(kind, finger_width, length, rfmode=0):
     """One kit finger; a size is written in metres for the kit's models."""
-    params = IhpMosParams(w=round(finger_width, 4) * µ,
-                          l=round(length, 4) * µ, ng=1, m=1)
+    params = MosParams(w=round(finger_width, 4) * µ,
+                       l=round(length, 4) * µ, ng=1, m=1,
+                       rfmode=rfmode or None)
     return DEVICES[kind](params)
 
 
@@ -39,16 +69,26 @@ class RfTransistor:
     finger_width: float
     length: float
     fingers: int
+    rfmode: int = 0
 
     def __post_init__(self):
         kit.check_mos(self.kind, self.finger_width, self.length)
         kit.check_count("fingers", self.fingers)
         check_strap(self.finger_width, 2)
+        if type(self.rfmode) is not int or self.rfmode not in RFMODES:
+            raise kit.ParameterError(
+                f"rfmode must be 0 or 1, got {self.rfmode!r}")
+
+    @property
+    def cell_name(self):
+        return (f"rf_{self.kind}_w{kit.tag(self.finger_width)}"
+                f"_l{kit.tag(self.length)}_nf{self.fingers}")
 
     @property
     def name(self):
-        return (f"rf_{self.kind}_w{kit.tag(self.finger_width)}"
-                f"_l{kit.tag(self.length)}_nf{self.fingers}")
+        """Schematic name; the RF card gets its own module, same cell."""
+        suffix = "_rf" if self.rfmode else ""
+        return self.cell_name + suffix
 
     # -----------------------------------------------------------------------
     # Schematic
@@ -60,7 +100,8 @@ class RfTransistor:
         for port in ("d", "g", "s", "b"):
             module.add(h.Port(), name=port)
         for finger in range(self.fingers):
-            device = finger_device(self.kind, self.finger_width, self.length)
+            device = finger_device(self.kind, self.finger_width, self.length,
+                                   self.rfmode)
             module.add(device(d=module.d, g=module.g, s=module.s,
                               b=module.b), name=f"m{finger}")
         return module
@@ -74,7 +115,7 @@ class RfTransistor:
 
     def draw(self, layout):
         """The cell and its straps: {'s', 'd', 'g'} boxes in um."""
-        cell = layout.create_cell(self.name)
+        cell = layout.create_cell(self.cell_name)
         row = FingerRow(cell, self.kind, self.finger_width, self.length,
                         self.fingers)
         bottom_band, top_band = row.bands(2)

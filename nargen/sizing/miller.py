@@ -9,12 +9,17 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from nargen import kit
 from nargen.study import runner
 
 FREQUENCY_HZ = 5.5e9
 DRAIN_CURRENT_A = 4.0e-3
 VDDA = 1.2
 LENGTH_UM = 0.13
+
+# Gate bias search, V, and its fixed number of halvings
+BIAS_BRACKET = (0.2, 1.2)
+BIAS_STEPS   = 20
 
 # Operating-point values of one M1 finger that the hand estimate of k uses
 OP_VALUES = ("cgs", "cgsol", "cgd", "cgdol", "cgb", "gm")
@@ -120,31 +125,52 @@ def _run(text, want, corner="tt", temp=27, params=None):
                                want=want).figures
 
 
-def bias_for(finger_width, fingers, current=DRAIN_CURRENT_A, rf=0):
+def _drain_current(finger_width, fingers, gate_bias, rf, corner, temp):
+    figures = _run(cascode_deck(finger_width, fingers, gate_bias, rf),
+                   ("drain_current",), corner, temp)
+    return figures["drain_current"]
+
+
+def bias_for(finger_width, fingers, current=DRAIN_CURRENT_A, rf=0,
+             corner="tt", temp=27):
     """Gate voltage that gives the drain current, by bisection."""
-    low, high = 0.2, 1.2
-    for _ in range(20):
+    kit.check_positive("drain current", current)
+    low, high = BIAS_BRACKET
+
+    # both ends first, because a bisection outside its bracket ends at
+    # one of them and looks like an answer
+    at_low = _drain_current(finger_width, fingers, low, rf, corner, temp)
+    at_high = _drain_current(finger_width, fingers, high, rf, corner, temp)
+    if not at_low < current <= at_high:
+        raise runner.SimulationError(
+            f"{current * 1e3:.4g} mA lies outside {at_low * 1e3:.4g} to "
+            f"{at_high * 1e3:.4g} mA, the drain current of {fingers} "
+            f"fingers of {finger_width} um from V_GS {low} to {high} V at "
+            f"{corner}, {temp} C")
+
+    for _ in range(BIAS_STEPS):
         middle = (low + high) / 2
-        figures = _run(cascode_deck(finger_width, fingers, middle, rf),
-                       ("drain_current",))
-        if figures["drain_current"] < current:
+        if _drain_current(finger_width, fingers, middle, rf, corner,
+                          temp) < current:
             low = middle
         else:
             high = middle
     return (low + high) / 2
 
 
-def measure(finger_width, fingers, current=DRAIN_CURRENT_A, rf=0):
-    """k and C_gs1 with the kit's rfmode (0, as the netlists are written,
+def measure(finger_width, fingers, current=DRAIN_CURRENT_A, rf=0,
+            corner="tt", temp=27):
+    """k and C_gs1 with the kit's rfmode (0 as Magic writes the devices,
     or 1 with the RF parasitics)."""
-    bias = bias_for(finger_width, fingers, current, rf)
+    bias = bias_for(finger_width, fingers, current, rf, corner, temp)
     wanted = ("c_in", "c_gs", "g_m", "drain_current", "m2_gm", "m2_gmb",
               *[f"m1_{name}" for name in OP_VALUES])
-    cascode = _run(cascode_deck(finger_width, fingers, bias, rf), wanted)
+    cascode = _run(cascode_deck(finger_width, fingers, bias, rf), wanted,
+                   corner, temp)
     split = _run(gate_deck(finger_width, fingers, False).replace(
-        "{bias}", f"{bias:.6f}"), ("c_gg",))
+        "{bias}", f"{bias:.6f}"), ("c_gg",), corner, temp)
     single = _run(gate_deck(finger_width, fingers, True).replace(
-        "{bias}", f"{bias:.6f}"), ("c_gg",))
+        "{bias}", f"{bias:.6f}"), ("c_gg",), corner, temp)
     for name, value in (("c_in", cascode["c_in"]), ("c_gs", cascode["c_gs"]),
                         ("c_gg", split["c_gg"]), ("c_gg", single["c_gg"])):
         if not value > 0:
@@ -161,8 +187,12 @@ def main(argv=None):
     parser.add_argument("finger_width", type=float)
     parser.add_argument("fingers", type=int)
     parser.add_argument("--rfmode", type=int, choices=(0, 1), default=0)
+    parser.add_argument("--corner", choices=sorted(runner.CORNERS),
+                        default="tt")
+    parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args(argv)
-    result = measure(args.finger_width, args.fingers, rf=args.rfmode)
+    result = measure(args.finger_width, args.fingers, rf=args.rfmode,
+                     corner=args.corner, temp=args.temp)
     print(f"finger width {result.finger_width} um, {result.fingers} fingers,"
           f" V_GS {result.gate_bias:.4f} V for 4.0 mA")
     print(f"C_in {result.c_in * 1e15:.1f} fF, C_gs1 {result.c_gs * 1e15:.1f}"

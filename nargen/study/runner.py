@@ -44,21 +44,31 @@ class Run:
     lines: list
 
 
-def header(corner, temp, vdd=1.2):
+def header(corner, temp, vdd=1.2, seed=None):
+    """Model sections of a corner; with a seed, their mismatch sections
+    and that seed, as the sign-off draws one sample."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
+    if seed is not None and (not isinstance(seed, int)
+                             or isinstance(seed, bool) or seed < 1):
+        raise SimulationError(f"seed must be a whole number from 1, "
+                              f"got {seed!r}")
     mos, res, cap = CORNERS[corner]
+    tail = "" if seed is None else "_mismatch"
     models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} {mos}",
-        f".lib {models / 'cornerRES.lib'} {res}",
-        f".lib {models / 'cornerCAP.lib'} {cap}",
+    lines = [
+        f".lib {models / 'cornerMOSlv.lib'} {mos}{tail}",
+        f".lib {models / 'cornerRES.lib'} {res}{tail}",
+        f".lib {models / 'cornerCAP.lib'} {cap}{tail}",
         f".temp {temp}",
         f".param vdd = {vdd}",
-    ])
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines)
 
 
-def deck(bench, netlist, corner, temp, params=None):
+def deck(bench, netlist, corner, temp, params=None, seed=None):
     """The bench with its title kept, models and cell netlist inserted."""
     lines = Path(bench).read_text().splitlines()
     if not lines or lines[0].startswith("."):
@@ -67,7 +77,7 @@ def deck(bench, netlist, corner, temp, params=None):
     extra = [f".param {name} = {value}"
              for name, value in (params or {}).items()]
     # the last .param of a name wins in ngspice, so ours follow the body
-    return "\n".join([lines[0], header(corner, temp),
+    return "\n".join([lines[0], header(corner, temp, seed=seed),
                       f".include {Path(netlist).resolve()}", *body, *extra,
                       ".end", ""])
 
@@ -93,15 +103,17 @@ def parse(text):
     return figures
 
 
-def simulate(bench, netlist, corner, temp, params=None, want=()):
-    """Run one bench at one corner and return its figures and lines."""
+def simulate(bench, netlist, corner, temp, params=None, want=(),
+             seed=None):
+    """Run one bench at one corner, with mismatch where a seed is given,
+    and return its figures and lines."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
     spiceinit = kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     with tempfile.TemporaryDirectory(prefix="nargen_run_") as folder:
         shutil.copy(spiceinit, Path(folder) / ".spiceinit")
         path = Path(folder) / "run.sp"
-        path.write_text(deck(bench, netlist, corner, temp, params))
+        path.write_text(deck(bench, netlist, corner, temp, params, seed))
         env = {"PDK_ROOT": str(kit.kit_root().parent), "PDK": kit.KIT,
                "PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1"}
         try:

@@ -16,7 +16,7 @@ from pathlib import Path
 import hdl21 as h
 
 from nargen.blocks import lna_bias
-from nargen.study import runner
+from nargen.study import replica, runner
 
 DAC = runner.ROOT / "benches" / "dac.sp"
 CODE_LINE = re.compile(r"^code\s+([01]{4})\s+iout_ua\s+(\S+)\s*$")
@@ -25,16 +25,18 @@ CODE_LINE = re.compile(r"^code\s+([01]{4})\s+iout_ua\s+(\S+)\s*$")
 # share of R_T when cold, and are most uneven over the codes at ss, -40 C.
 # They are made equal there, at the largest size that keeps every step
 # under the sizing limit, which also gives the hot corners their span.
-STEP_TARGET_PCT = 8.8
+STEP_TARGET_PCT = 9.2
 STEP_POINT = ("ss", -40)
 NOMINAL_CODE = 10
-NOMINAL_IOUT_UA = 200.0
+NOMINAL_IOUT_UA = 1e6 * replica.TARGET_A / replica.RATIO
 
-# Allowances on top of the simulated spread until lna_top measures them:
-# the replica's drain-voltage error, and 3 sigma of MB die mismatch at
-# N = 20 (3.7 % 1-sigma) at each end
-REPLICA_ALLOWANCE = 1.04
-MB_SIGMA = 0.037
+# Allowances on top of the simulated spread. The replica's I_D1 / IOUT
+# spans 23.19 to 24.22 over the nine points (python -m nargen.study.replica).
+# The 1-sigma die mismatch of I_D1 at a held code is 4.0 % from the
+# replica, M1 and M2 and 3.0 % from lna_bias at code 10 (python -m
+# nargen.study.trim mismatch), 5.0 % together.
+REPLICA_ALLOWANCE = 1.045
+MB_SIGMA = 0.050
 SPAN_MARGIN = 1.1
 STEP_LIMIT_PCT = 9.5
 
@@ -43,8 +45,9 @@ JOBS = int(os.environ.get("NARGEN_JOBS", "2"))
 # Held-code sweep (second review, case 4): a die is trimmed once, at 27 C,
 # and keeps its code while it warms or cools. M1 copies IOUT, so the
 # drain_current row's window about its centre is read as a window on IOUT
-# about 200 uA.
+# about NOMINAL_IOUT_UA.
 TRIM_TEMP = 27
+SUPPLIES = (1.14, 1.2, 1.26)
 HELD_TEMPERATURES = tuple(sorted(set(range(-40, 126, 15)) | {TRIM_TEMP}))
 LIMITS = runner.ROOT / "signoff" / "lna.limits.toml"
 
@@ -101,6 +104,56 @@ def dac_table(points=runner.POINTS, **variant):
 
         with ThreadPoolExecutor(max(1, JOBS)) as pool:
             return dict(pool.map(one, points))
+
+
+def dac_mismatch(samples=replica.SAMPLES, first=replica.FIRST_SEED,
+                 corner="tt", temp=27, **variant):
+    """The 16 currents of each seed, with the kit's mismatch.
+
+    Plain ngspice draws the devices again at each reset, so each code of
+    one run is a die of its own. A spread at one code is still a spread
+    over dice.
+    """
+    with tempfile.TemporaryDirectory(prefix="nargen_trim_") as folder:
+        netlist = netlist_file(folder, **variant)
+
+        def one(seed):
+            return codes(runner.simulate(DAC, netlist, corner, temp,
+                                         seed=seed))
+
+        with ThreadPoolExecutor(max(1, JOBS)) as pool:
+            return list(pool.map(one, range(first, first + samples)))
+
+
+def supply_table(points=runner.POINTS, supplies=SUPPLIES, **variant):
+    """{(corner, temp, vddb): 16 currents} of the schematic."""
+    with tempfile.TemporaryDirectory(prefix="nargen_trim_") as folder:
+        netlist = netlist_file(folder, **variant)
+
+        def one(job):
+            (corner, temp), supply = job
+            run = runner.simulate(DAC, netlist, corner, temp,
+                                  params={"vdd": supply})
+            return (corner, temp, supply), codes(run)
+
+        jobs = [(point, supply) for point in points for supply in supplies]
+        with ThreadPoolExecutor(max(1, JOBS)) as pool:
+            return dict(pool.map(one, jobs))
+
+
+def supply_change(table, code=NOMINAL_CODE, nominal=1.2):
+    """{(corner, temp): {vddb: change in percent}} of one held code."""
+    found = {}
+    for (corner, temp, supply), currents in table.items():
+        if (corner, temp, nominal) not in table:
+            raise ValueError(f"no {nominal} V run at {corner}, {temp} C")
+        base = table[(corner, temp, nominal)][code]
+        if base <= 0 or currents[code] <= 0:
+            raise ValueError(f"{corner}, {temp} C: code {code} is dead")
+        if supply != nominal:
+            found.setdefault((corner, temp), {})[supply] = (
+                100 * (currents[code] / base - 1))
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -176,6 +229,47 @@ def check_sizing(table):
     return faults
 
 
+def targets(points=runner.POINTS):
+    """IOUT in uA that gives M1 its 4.0 mA at each point, from the
+    replica's simulated I_D1 / IOUT."""
+    with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        return dict(pool.map(lambda at: (at, 1e6 * replica.target_iout(
+            replica.point(*at)["ratio"])), points))
+
+
+def centring_faults(table, wanted, sigma=MB_SIGMA):
+    """Points where code 0 is not 3 sigma below the target or code 15 not
+    3 sigma above it."""
+    if not 0 < 3 * sigma < 1:
+        raise ValueError(f"sigma {sigma} leaves no window")
+    if not table or set(table) != set(wanted):
+        raise ValueError(f"targets at {sorted(wanted)} but currents at "
+                         f"{sorted(table)}")
+    faults = []
+    for point in sorted(table):
+        currents, target = table[point], wanted[point]
+        if len(currents) != 16 or min(currents) <= 0 or not target > 0:
+            raise ValueError(f"{point}: garbled currents or target")
+        low, high = target * (1 - 3 * sigma), target * (1 + 3 * sigma)
+        if currents[0] > low:
+            faults.append(f"{point}: code 0 {currents[0]:.1f} uA above "
+                          f"{low:.1f} uA")
+        if currents[15] < high:
+            faults.append(f"{point}: code 15 {currents[15]:.1f} uA under "
+                          f"{high:.1f} uA")
+    return faults
+
+
+def centring_margins(table, wanted, sigma=MB_SIGMA):
+    """Least log margin of code 0 under, and of code 15 over, the 3-sigma
+    window about each point's target."""
+    below = min(math.log(wanted[point] * (1 - 3 * sigma) / currents[0])
+                for point, currents in table.items())
+    above = min(math.log(currents[15] / (wanted[point] * (1 + 3 * sigma)))
+                for point, currents in table.items())
+    return below, above
+
+
 def drain_window(limits=LIMITS):
     """Lowest and highest ratio to its centre that the drain_current row
     allows."""
@@ -243,24 +337,29 @@ def held_window(ratios, low, high, trim_temp=TRIM_TEMP):
     return temps[first], temps[last]
 
 
-def held_report(table, out=sys.stdout):
+def drift_margin(currents, low, high):
+    """What a die may drift once trimmed: the row's window less half the
+    largest step, the error that a code may leave."""
+    half = max(steps(currents)) / 200
+    return low + half, high - half
+
+
+def held_report(table, out=sys.stdout, target=NOMINAL_IOUT_UA):
     """Held-code figures of each corner in the table."""
     low, high = drain_window()
     for corner in sorted({name for name, _ in table}):
-        code, to_target, to_trimmed = held_code(table, corner)
-        # what a die may drift once trimmed: the row's window less half the
-        # largest step at the trim temperature, the error a code may leave
+        code, to_target, to_trimmed = held_code(table, corner, target=target)
+        margin = drift_margin(table[(corner, TRIM_TEMP)], low, high)
         half = max(steps(table[(corner, TRIM_TEMP)])) / 200
-        margin = (low + half, high - half)
         window = held_window(to_target, low, high)
         print(f"{corner}: code {code} at {TRIM_TEMP} C", file=out)
         for temp in sorted(to_target):
             print(f"  {temp:>4} C  {100 * (to_target[temp] - 1):+6.2f} % of "
-                  f"{NOMINAL_IOUT_UA:.0f} uA  "
+                  f"{target:.0f} uA  "
                   f"{100 * (to_trimmed[temp] - 1):+6.2f} % of the "
                   f"{TRIM_TEMP} C value", file=out)
         print(f"  within {100 * (low - 1):+.1f} to {100 * (high - 1):+.1f} %"
-              f" of {NOMINAL_IOUT_UA:.0f} uA: "
+              f" of {target:.0f} uA: "
               f"{'nowhere' if window is None else '%d to %d C' % window}",
               file=out)
         if not margin[0] < 1 < margin[1]:
@@ -278,12 +377,27 @@ def held_report(table, out=sys.stdout):
 # Sizing
 # ---------------------------------------------------------------------------
 
-def size(segments, r0, iterations=4, triode=True, trim_steps=True,
-         target=None, point=None):
-    """Segments for equal steps at one point, R0 for 200 uA at tt, 27 C.
+def _exponent(history):
+    """Local exponent of a current against the resistance above it, from
+    the last two runs."""
+    if len(history) < 2:
+        return 1.4
+    (r_old, i_old), (r_new, i_new) = history[-2], history[-1]
+    if r_old == r_new or i_old == i_new:
+        return 1.4
+    exponent = -math.log(i_new / i_old) / math.log(r_new / r_old)
+    return min(max(exponent, 0.5), 10.0)
 
-    R0 moves by the local exponent of the code-10 current against the
-    resistance above that code, taken from the last two runs.
+
+def size(segments, r0, iterations=4, triode=True, trim_steps=True,
+         target=None, point=None, wanted=None, centring=4):
+    """Segments for equal steps at one point, then R0.
+
+    With wanted targets, R0 moves until the least margin of code 0 under
+    and of code 15 over the targets' 3-sigma windows are equal, so the
+    trim is centred on them. Without, it puts code 10 on NOMINAL_IOUT_UA
+    at tt, 27 C. R0 moves by the local exponent of the code-10 current
+    against the resistance above that code.
     """
     target = target or STEP_TARGET_PCT
     point = point or STEP_POINT
@@ -296,21 +410,29 @@ def size(segments, r0, iterations=4, triode=True, trim_steps=True,
         rises = steps(table[point])
         above = r0 + sum(segments[NOMINAL_CODE:])
         history.append((above, currents[NOMINAL_CODE]))
-        exponent = 1.4
-        if len(history) > 1:
-            (r_old, i_old), (r_new, i_new) = history[-2], history[-1]
-            if r_old != r_new and i_old != i_new:
-                exponent = -math.log(i_new / i_old) / math.log(r_new / r_old)
-                exponent = min(max(exponent, 0.5), 10.0)
         if trim_steps:
             segments = [value * target / rise
                         for value, rise in zip(segments, rises)]
-        wanted = above * (currents[NOMINAL_CODE] / NOMINAL_IOUT_UA) ** (
-            1 / exponent)
-        r0 = max(1.0, wanted - sum(segments[NOMINAL_CODE:]))
+        wanted_current = currents[NOMINAL_CODE]
+        if wanted is None:
+            wanted_current = NOMINAL_IOUT_UA
+        r0 = max(1.0, above * (currents[NOMINAL_CODE] / wanted_current) ** (
+            1 / _exponent(history)) - sum(segments[NOMINAL_CODE:]))
         print(f"steps at {point[0]}, {point[1]} C {min(rises):.2f}.."
               f"{max(rises):.2f} %, code {NOMINAL_CODE} at tt, 27 C "
               f"{currents[NOMINAL_CODE]:.1f} uA", flush=True)
+
+    for _ in range(centring if wanted is not None else 0):
+        table = dac_table(points=sorted(wanted), segments=segments, r0=r0,
+                          triode=triode)
+        below, over = centring_margins(table, wanted)
+        above = r0 + sum(segments[NOMINAL_CODE:])
+        history.append((above, table[("tt", 27)][NOMINAL_CODE]))
+        scale = math.exp((below - over) / 2)
+        r0 = max(1.0, above * scale ** (-1 / _exponent(history))
+                 - sum(segments[NOMINAL_CODE:]))
+        print(f"margins {100 * below:.2f} % under code 0, {100 * over:.2f} "
+              f"% over code 15", flush=True)
     return [round(value, 1) for value in segments], round(r0, 1)
 
 
@@ -321,7 +443,8 @@ def size(segments, r0, iterations=4, triode=True, trim_steps=True,
 def report(out=sys.stdout):
     with_triode = dac_table()
 
-    # the same segments with R0 re-sized for 200 uA at code 10 without it
+    # the same segments with R0 re-sized for code 10 on the nominal IOUT
+    # without it
     _, r0 = size(lna_bias.SEGMENT_OHM, lna_bias.R0_OHM, iterations=5,
                  triode=False, trim_steps=False)
     print(f"R_T of rppd only: R0 re-sized to {r0} ohm", file=out)
@@ -353,13 +476,50 @@ def report(out=sys.stdout):
         print(f"  sizing rule: {'met' if not faults else '; '.join(faults)}",
               file=out)
 
+    # centring on the replica's target at each point
+    wanted = targets()
+    print(f"centring, 3 sigma = {300 * MB_SIGMA:.1f} % of MB mismatch",
+          file=out)
+    for point, currents in sorted(with_triode.items()):
+        target = wanted[point]
+        print(f"  {point[0]} {point[1]:>4} C: target {target:6.1f} uA  "
+              f"code {pick_code(currents, target):>2}  code 0 "
+              f"{100 * (currents[0] / target - 1):+6.1f} %  code 15 "
+              f"{100 * (currents[15] / target - 1):+6.1f} %", file=out)
+    below, above = centring_margins(with_triode, wanted)
+    faults = centring_faults(with_triode, wanted)
+    print(f"  least margin beyond 3 sigma: {100 * below:.1f} % under code 0,"
+          f" {100 * above:.1f} % over code 15; centring rule: "
+          f"{'met' if not faults else '; '.join(faults)}", file=out)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nargen.study.trim")
-    parser.add_argument("action", choices=("size", "report", "held"))
+    parser.add_argument("action", choices=("size", "report", "held",
+                                           "mismatch", "supply"))
     args = parser.parse_args(argv)
+    if args.action == "mismatch":
+        runs = dac_mismatch()
+        for code in range(16):
+            values = [currents[code] for currents in runs]
+            print(f"code {code:>2} at tt, 27 C, seeds {replica.FIRST_SEED} to "
+                  f"{replica.FIRST_SEED + len(runs) - 1}: mean "
+                  f"{sum(values) / len(values):.2f} uA, sigma/mean "
+                  f"{replica.spread(values):.2%}")
+        return 0
+    if args.action == "supply":
+        table = supply_table()
+        for code in (0, NOMINAL_CODE, 15):
+            print(f"code {code}: change of IOUT from VDDB of 1.2 V")
+            for (corner, temp), change in sorted(
+                    supply_change(table, code).items()):
+                print(f"  {corner} {temp:>4} C  " + "  ".join(
+                    f"{supply:.2f} V {value:+6.2f} %"
+                    for supply, value in sorted(change.items())))
+        return 0
     if args.action == "size":
-        segments, r0 = size(lna_bias.SEGMENT_OHM, lna_bias.R0_OHM)
+        segments, r0 = size(lna_bias.SEGMENT_OHM, lna_bias.R0_OHM,
+                            wanted=targets())
         print(f"R0_OHM = {r0}")
         print(f"SEGMENT_OHM = {tuple(segments)}")
     elif args.action == "held":

@@ -1,4 +1,4 @@
-* bias_mirror: gm/id of one 8-finger side at 200 uA, tt, 27 C
+* bias_mirror: gm/id of one 8-finger side at 167 and 200 uA, tt, 27 C
 * Run from a folder holding the kit's .spiceinit, with PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib mos_tt
 
@@ -12,6 +12,8 @@ let id = -i(Vdd)
 let gm_id = -deriv(id) / id
 meas dc vg_at_200u find v(g) when id=200u
 meas dc gm_over_id find gm_id when id=200u
+meas dc vg_at_167u find v(g) when id=167u
+meas dc gm_over_id_167u find gm_id when id=167u
 .endc
 
 .end
