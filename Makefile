@@ -48,6 +48,11 @@ views: venv
 	$(PY) -m nargen.build netlists --out cells
 	$(PY) -m nargen.models.inductor --out models/inductor2.spice
 
+# committed lna_top benches, from their generator
+.PHONY: benches
+benches: venv
+	$(PY) -m nargen.benches --out benches
+
 # own extraction of the cells that hold coils, which Magic cannot extract
 extract: layouts
 	$(PY) -m nargen.extract --out build/own $(COILS)

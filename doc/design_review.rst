@@ -65,9 +65,14 @@ listed in the table below.
      - The patch changes M1 only and MB keeps its fingers. An entry that
        stays uncaught is kept as a listed miss, and the gain is not lowered
        to catch it (Section 8).
-     - * table of S21 under the fault at every corner, in the sizing study
+     - * table of S21 under the fault at every corner, in the lna_top
+         datasheet, Section 6
        * ``[[fault]]`` entries for ``spec:s11`` and ``spec:s21``
-     - Open. The sizing study and the LNA schematic work will cover it.
+     - Covered on the schematic. Under the fault the trim runs out at code
+       15 at the nine points, S11 rises to -3.2 dB and the ``spec:s11``
+       entry is caught. S21 falls only to 12.26 dB at ss, 125 C, so the
+       ``spec:s21`` entry stays uncaught, a listed miss in the pending row
+       ``lna:faults:m1_half_width_s21``.
    * - R3
      - The kit LVS deck counts turns as separate TopMetal2 pieces. A plain
        3-turn spiral with one underpass read back as nr_r = 2 and d = 160 um,
@@ -363,7 +368,15 @@ findings are listed in the table below.
      - high
      - Codes applied by ``alter`` without reset and found by bisection.
      - Test of the routine against the full sweep; CI time.
-     - Open. The ``lna_top`` schematic work will cover it.
+     - Covered. Every ``lna_top`` bench applies codes by ``alter`` and an
+       operating point and bisects, at most six operating points a run.
+       ``tests/test_calibration.py`` holds the bisection equal to a full
+       16-code sweep with the target in each of the 15 intervals, at
+       unequal distances in both orders, beyond both end codes, and with a
+       failed operating point. The whole ``signoff run`` with its faults
+       took 19.1 minutes with ``-j 2`` while three studies shared the
+       machine (``signoff run signoff/lna.toml -j 2``; ``.ci/run`` prints each stage's
+       time).
    * - R15
      - ngspice holds the 50 ohm source at the circuit temperature, so three
        common forms of NF gave 2.44, 1.90 and 3.28 dB for one circuit.
@@ -371,7 +384,12 @@ findings are listed in the table below.
      - NF referred to 290 K with the source's own noise removed at the
        circuit temperature, and R_B of about 10 kohm.
      - Noise bench against the hand figure of R_B's share.
-     - Open. The ``lna_top`` schematic work will cover it.
+     - Covered. The noise bench refers F to 290 K with the source's noise
+       taken out at the circuit temperature, and ``tests/test_benches.py``
+       holds it within 0.01 % of |R_s + jX|^2 / (R_s R_B) x T / T_0 for a
+       shunt R_B at 27 and 125 C and at both band edges. R_B is 10 kohm in
+       ``lna_top``, and NF on the schematic is at most 2.43 dB at the nine
+       points (ss, 125 C, ``signoff run signoff/lna.toml``).
    * - R16
      - The reference lost 9.4 % of its current for VDDB 1.20 to 1.14 V at a
        held code.

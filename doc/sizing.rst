@@ -514,4 +514,5 @@ the wiring at the gate node, must come back from Magic's extraction, and
 the comparison of schematic and extracted capacitance at the gate of M1
 (design review R4) must show it. The bias, supply and mutual inductance of
 the placed coils are not in these runs. S21 under the M1 half-width fault
-(design review R2) is computed with the LNA benches.
+(design review R2) is computed with the LNA benches at every corner
+(lna_top datasheet, Section 6).

@@ -10,7 +10,7 @@ from pathlib import Path
 import hdl21 as h
 
 from nargen import kit
-from nargen.blocks import bias_mirror, lna_bias
+from nargen.blocks import bias_mirror, lna_bias, lna_top
 from nargen.blocks.cell_cmim_array import CmimCell
 from nargen.blocks.cell_diff_pair import DiffPairCell
 from nargen.blocks.cell_rppd_array import RppdCell
@@ -20,6 +20,7 @@ from nargen.blocks.primitive_cells import RfNmosCell
 BLOCKS = {
     "bias_mirror":     bias_mirror,
     "lna_bias":        lna_bias,
+    "lna_top":         lna_top,
     "prim_cmim_array": CmimCell(),
     "prim_diff_pair":  DiffPairCell(),
     "prim_rf_nmos":    RfNmosCell(),

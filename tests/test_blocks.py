@@ -13,6 +13,8 @@ BLOCK_PORTS = {
     "bias_mirror":     PORTS,
     "lna_bias":        ["VDDB", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
                         "IOUT"],
+    "lna_top":         ["RFIN", "RFOUT", "VDDA", "VDDB", "VSS", "TRIM0",
+                        "TRIM1", "TRIM2", "TRIM3"],
     "prim_diff_pair":  ["DA", "DB", "GA", "GB", "S", "VSS"],
     "prim_rf_nmos":    ["D", "G", "S", "VSS"],
     "prim_rppd_array": ["T0", "T1", "T2", "T3", "T4", "VSS"],

@@ -1,0 +1,594 @@
+..
+   ===========================================================================
+   lna_top.rst   datasheet of the 5 GHz cascode LNA
+   ===========================================================================
+
+=================
+lna_top datasheet
+=================
+
+``lna_top`` is an inductively degenerated cascode LNA for 5.15 to
+5.825 GHz with its own bias. RFIN is coupled through C_IN into the gate
+spiral L_G and the gate of M1, whose source returns to VSS through the
+source spiral L_S. The cascode M2 has its gate on VDDA, and its drain is
+tuned by the load spiral L_D. A capacitive tap (series C_O1, shunt C_O2)
+matches the tank to the 50 ohm load at RFOUT. ``lna_bias`` sets the current
+of the replica MB, which holds the gate of M1 through R_B, so M1 carries
+24 times MB's current. A 4-bit trim on TRIM0 to TRIM3 sets M1's drain
+current to 4.0 mA, read on a tester as I(VDDA).
+
+
+1. Circuit
+==========
+
+M1 and M2 are 48 fingers of 2/0.13 um each, and MB and its cascode MBC are
+2 fingers of the same size, so the ratio is 24 in finger counts. Every
+finger is its own kit instance on the kit's RF card (rfmode=1), which
+carries the gate resistance and the non-quasi-static terms (LNA input
+sizing, Section 3). MBC has its gate on VDDA, as M2 has, and holds MB's
+drain at M1's drain voltage. R_B carries no DC current, so the gate of M1
+sits at the gate of MB, which C_REPLICA holds to VSS at RF. The ports are
+listed in the table below.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - 50 ohm RF input, AC coupled through C_IN
+   * - RFOUT
+     - output
+     - 50 ohm RF output, AC coupled through C_O1
+   * - VDDA
+     - supply
+     - 1.2 V, L_D, M2 and M1, and the gates of M2 and MBC
+   * - VDDB
+     - supply
+     - 1.2 V, ``lna_bias`` and through it MB
+   * - VSS
+     - ground
+     - common ground, substrate ties and coil shields
+   * - TRIM0 to TRIM3
+     - input
+     - trim code, 0 or VDDB, TRIM3 is the MSB
+
+Every device is a kit device or a coil that the spiral primitive draws, and
+the schematic holds no ideal element. Sources, ports and the 50 ohm
+terminations belong to the benches.
+
+
+2. Parts
+========
+
+The input network comes from the LNA input sizing (Sections 5 and 6),
+which sets L_S from the simulated Re(Z_in) of the cascode and L_G with
+every capacitance at the gate node. The output network comes from
+``python -m nargen.study.lna design``, which matches the tap at 5.55 GHz
+at tt, 27 C by simulation. The tap supplies the tank capacitance, so no
+separate C_1 is placed. The parts and their values are listed in the table
+below, with coil figures at 5.5 GHz from the inductor model and capacitor
+values at tt.
+
+.. list-table:: Parts
+   :header-rows: 1
+
+   * - Part
+     - Device
+     - Size
+     - Value
+   * - M1, M2
+     - sg13_lv_nmos, rfmode=1
+     - 48 fingers of 2/0.13 um each
+     -
+   * - MB, MBC
+     - sg13_lv_nmos, rfmode=1
+     - 2 fingers of 2/0.13 um each
+     -
+   * - C_IN
+     - cap_cmim
+     - 57.68 um square
+     - 5.00 pF
+   * - L_G
+     - spiral, inductor2
+     - w 12, s 3, d 178.83 um, 3 turns
+     - 3.132 nH, Q 19.3
+   * - L_S
+     - spiral, inductor2
+     - w 16, s 3, d 178.37 um, 1 turn
+     - 0.395 nH, Q 11.4
+   * - L_D
+     - spiral, inductor2
+     - w 12, s 3, d 130 um, 3 turns
+     - 2.229 nH, Q 17.4
+   * - C_O1
+     - cap_cmim
+     - 13.4 um square
+     - 271.5 fF
+   * - C_O2
+     - cap_cmim
+     - 19.7 um square
+     - 585.3 fF
+   * - R_TAP
+     - rppd
+     - 4 bars of 10 ohm, 20 um wide, in parallel
+     - 2.5 ohm, in series with C_O2
+   * - R_SHUNT
+     - rppd
+     - 1 bar, 1 um wide
+     - 2.0 kohm, RFOUT to VSS
+   * - R_B
+     - rppd
+     - 1 bar, 0.5 um wide, with a dummy
+     - 10.0 kohm
+   * - C_REPLICA
+     - cap_cmim
+     - 30 um square
+     - 1.35 pF
+   * - decap on VDDA
+     - cap_cmim
+     - 2 x 2 of 40 um square
+     - 9.63 pF
+   * - decap on VDDB
+     - cap_cmim
+     - 1 x 2 of 30 um square
+     - 2.71 pF
+
+``python -m nargen.study.lna design`` tunes the tap for four load coils at
+tt, 27 C (code 8) by simulation, and tunes it again with 50 fF added at the
+drain, the capacitance that the layout is expected to add there. The
+results are given in the table below, with S21 at 5.5 GHz.
+
+.. list-table:: Load coils with their tap
+   :header-rows: 1
+
+   * - L_D (w/s/d um, turns)
+     - L (nH)
+     - Q
+     - C_O1, C_O2 (um)
+     - S21 tt, 27 C (dB)
+     - S21 ss, 125 C (dB)
+     - C_O1, C_O2 with 50 fF (um)
+   * - 10/3/126/3
+     - 2.175
+     - 14.9
+     - 14.11, 20.46
+     - 15.36
+     - 13.38
+     - 12.105, 15.38
+   * - 12/3/130/3 (placed)
+     - 2.229
+     - 17.4
+     - 13.40, 19.70
+     - 15.81
+     - 13.89
+     - 11.295, 13.71
+   * - 12/3/140/3
+     - 2.410
+     - 17.8
+     - 12.11, 16.89
+     - 16.13
+     - 14.35
+     - no tap
+   * - 14/3/150/3
+     - 2.573
+     - 20.5
+     - 10.63, 12.82
+     - 16.60
+     - 14.91
+     - no tap
+
+The two larger coils give more gain, but with 50 fF more at the drain no
+capacitive tap matches their tank to 50 ohm, so the 12/3/130/3 coil is
+placed. It leaves 1.9 dB over the s21 row at ss, 125 C.
+
+R_TAP and R_SHUNT keep the output lossy far from the band. With a lossless
+tap, |S22| approaches 1 at the ends of the 1 to 20 GHz sweep and mu comes
+close to 1. ``python -m nargen.study.lna stability`` tunes the tap again
+for each form of the damping and gives the least mu over the nine points,
+as listed in the table below.
+
+.. list-table:: Least mu over 1 to 20 GHz and the nine points
+   :header-rows: 1
+
+   * - Damping
+     - C_O1, C_O2 (um)
+     - mu min
+     - Where
+     - S21 at 5.5 GHz (dB)
+   * - none
+     - 13.31, 20.03
+     - 1.0010
+     - 1.0 GHz, ff, -40 C
+     - 14.14 to 17.08
+   * - R_SHUNT only
+     - 13.40, 19.70
+     - 1.0066
+     - 20.0 GHz, ss, -40 C
+     - 14.12 to 16.98
+   * - R_TAP only
+     - 13.40, 19.70
+     - 1.0035
+     - 1.0 GHz, ff, -40 C
+     - 13.99 to 16.88
+   * - both (design)
+     - 13.40, 19.70
+     - 1.0482
+     - 1.0 GHz, ss, 125 C
+     - 13.89 to 16.78
+
+With the kit's cap_cmim and no damping resistor, mu falls to 1.0010, close
+to the 1.0013 that a stand-in with lossless output capacitors gave. The two
+resistors raise it to 1.048 for 0.25 to 0.30 dB of gain.
+
+
+3. Calibration
+==============
+
+Every bench of ``lna_top`` runs the calibration first. It applies a code
+with ``alter`` on the four TRIM sources and an operating point, without
+``reset``, reads I(VDDA), and searches the codes by bisection: codes 0 and
+15 first, then the middle of the interval that holds 4.0 mA, and at the end
+the nearer of the two neighbours, the lower one on a tie. A target below
+code 0 or above code 15 applies the end code, and the row then fails on its
+own figure. An operating point that fails stops the run with an error, so
+the run is void. The routine prints ``code = N`` and the current it gave
+(``id1_cal_ma``) before the bench's own analysis.
+
+The decks under ``benches/`` are written by ``python -m nargen.benches``
+(``make benches``), and ``tests/test_benches.py`` holds the committed decks
+equal to a fresh generation. ``tests/test_calibration.py`` runs the routine
+on a stand-in deck whose 16 codes rise in unequal steps, with the target in
+each of the 15 intervals on both sides of its middle, at unequal distances
+in both orders, below code 0 and above code 15, and with an operating point
+that fails, and holds the code equal to that of a full 16-code sweep.
+
+
+4. Benches
+==========
+
+Each bench prints its figures as ``name = number``. The benches and their
+figures are listed in the table below.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Meaning
+   * - sp
+     - ``s11_max_db``
+     - largest S11 from 5.15 to 5.825 GHz
+   * - sp
+     - ``s21_db``
+     - S21 at 5.5 GHz
+   * - sp
+     - ``mu_min``
+     - least Edwards-Sinsky mu from 1 to 20 GHz
+   * - sp
+     - ``s22_max_db``
+     - largest S22 from 5.15 to 5.825 GHz
+   * - sp
+     - ``re_zin_ohm``
+     - Re(Z_in) at 5.5 GHz, from S11
+   * - noise
+     - ``nf_max_db``
+     - largest noise figure from 5.15 to 5.825 GHz
+   * - op
+     - ``idd_ma``
+     - current from VDDA and VDDB together
+   * - op
+     - ``id1_ma``
+     - I(VDDA), the drain current of M1
+
+The sp bench sweeps 1 to 20 GHz in steps of 25 MHz, which hold both band
+edges and 5.5 GHz. ngspice holds the 50 ohm source at the circuit
+temperature, so the noise bench refers the noise figure to T_0 = 290 K
+with the source's own noise taken out at the circuit temperature, F = 1 +
+(v_in^2 - 4 k T R_s) / (4 k T_0 R_s), where v_in^2 is the input-referred
+noise.
+
+Two figures are compared with hand calculations in ``tests/test_benches.py``.
+A 50 ohm source into a shunt R_B of 500 ohm, with a noiseless gain behind
+it, must give F - 1 = |R_s + jX|^2 / (R_s R_B) x T / T_0 at 27 and 125 C,
+and with a series L or C that puts the worst point at either band edge. The
+sp figures, mu among them, are held to the S-parameters of a resistive pi
+and of a unilateral stage worked through with numpy, including cases of mu
+just above and just below 1.
+
+
+5. Results on the schematic
+===========================
+
+``signoff run signoff/lna.toml`` runs every bench of ``lna_top`` on its
+schematic at the nine points, since the layout does not exist yet. Each run
+trims first, and the code it chose and I(VDDA) at that code are printed in
+the run's log (``code``, ``id1_cal_ma``). The figures of each point are
+given in the table below, from that run.
+
+.. list-table:: Schematic at the calibrated code
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - I(VDDA) (mA)
+     - Re(Z_in) (ohm)
+     - S11 max (dB)
+     - S21 (dB)
+     - mu min
+     - NF max (dB)
+     - S22 max (dB)
+     - I(VDDA) + I(VDDB) (mA)
+   * - tt, -40 C
+     - 9
+     - 4.125
+     - 38.9
+     - -12.90
+     - 16.78
+     - 1.0526
+     - 1.21
+     - -4.61
+     - 4.664
+   * - tt, 27 C
+     - 8
+     - 4.034
+     - 39.0
+     - -12.76
+     - 15.81
+     - 1.0524
+     - 1.64
+     - -5.24
+     - 4.559
+   * - tt, 125 C
+     - 7
+     - 4.012
+     - 38.9
+     - -12.49
+     - 14.14
+     - 1.0519
+     - 2.38
+     - -6.08
+     - 4.530
+   * - ss, -40 C
+     - 10
+     - 3.871
+     - 39.9
+     - -13.38
+     - 16.46
+     - 1.0488
+     - 1.24
+     - -6.23
+     - 4.383
+   * - ss, 27 C
+     - 10
+     - 3.990
+     - 40.2
+     - -13.39
+     - 15.60
+     - 1.0487
+     - 1.67
+     - -6.46
+     - 4.519
+   * - ss, 125 C
+     - 10
+     - 3.993
+     - 39.6
+     - -13.06
+     - 13.89
+     - 1.0482
+     - 2.43
+     - -6.59
+     - 4.520
+   * - ff, -40 C
+     - 7
+     - 4.048
+     - 36.7
+     - -12.06
+     - 16.40
+     - 1.0576
+     - 1.21
+     - -3.19
+     - 4.566
+   * - ff, 27 C
+     - 6
+     - 4.059
+     - 37.1
+     - -12.32
+     - 15.59
+     - 1.0573
+     - 1.63
+     - -3.65
+     - 4.576
+   * - ff, 125 C
+     - 4
+     - 3.989
+     - 37.1
+     - -11.98
+     - 13.98
+     - 1.0567
+     - 2.35
+     - -4.27
+     - 4.487
+
+Every row is met at every point. The limits and the worst figures are
+given in the table below.
+
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Point
+   * - s11
+     - at most -10 dB
+     - -11.98 dB
+     - ff, 125 C
+   * - s21
+     - at least 12 dB
+     - 13.89 dB
+     - ss, 125 C
+   * - stability
+     - at least 1
+     - 1.048
+     - ss, 125 C
+   * - nf
+     - at most 3.5 dB
+     - 2.43 dB
+     - ss, 125 C
+   * - supply_current
+     - at most 6 mA
+     - 4.66 mA
+     - tt, -40 C
+   * - drain_current
+     - 3.8 to 4.2 mA
+     - 3.871 and 4.125 mA
+     - ss, -40 C and tt, -40 C
+   * - drain_current_mismatch
+     - 3.8 to 4.2 mA, each of 40 seeds
+     - 3.853 and 4.157 mA
+     - over 120 trimmed seeds at tt, -40, 27 and 125 C
+   * - s22 (stretch)
+     - at most -8 dB
+     - -3.19 dB, unmet
+     - ff, -40 C
+
+Re(Z_in) at 5.5 GHz is read at RFIN, through C_IN and L_G with the
+capacitance of their ends, and lies from 36.7 to 40.2 ohm. The 50.0 ohm of
+the input sizing is that of the cascode at M1's gate with L_S alone. The
+least mu lies at 1 GHz, the low end of the sweep, at every point. The code
+falls from 10 at ss to 4 at ff, 125 C, and the least step is at the ff,
+125 C end of the trim (lna_bias datasheet, Section 4).
+
+The stretch row s22 is unmet. The tap is matched at 5.55 GHz at tt, 27 C,
+where S22 is -39 dB, and the loaded Q of the output tank lets the largest S22
+over the band rise to -3.2 to -6.6 dB. A wider output match was not tried.
+
+``python -m nargen.study.lna report`` computes the same figures with decks
+of its own (a 28-point band sweep and a 96-point wide sweep) and gives the
+same worst figures. It then adds the capacitance that the layout is
+expected to add (50 fF at the drain, 35.6 fF on RFIN and 3.5 fF on RFOUT
+for the Metal5 plates of C_IN and C_O1) and tunes the tap again (C_O1
+11.295 um, C_O2 13.735 um), which gives S11 of -11.55 dB, S21 of 14.09 dB,
+mu of 1.047 and NF of 2.42 dB at the worst points. The layout will set the
+tap from its own extraction.
+
+
+6. Planted faults
+=================
+
+Three faults of ``lna_top`` are planted by ``signoff run`` as patches in
+``tests/faults/`` applied to a copy of the project. Each is listed in the
+table below with its result in that run.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Entry
+     - Patch
+     - Must fail
+     - Result
+   * - ``m1_half_width_s11``
+     - M1 at 24 fingers, M2 and MB as drawn
+     - ``spec:s11``
+     - caught, S11 -3.16 to -3.61 dB
+   * - ``m1_half_width_s21``
+     - the same patch
+     - ``spec:s21``
+     - not caught, a listed miss
+   * - ``mirror_ratio``
+     - eight output units in ``bias_mirror`` in place of four
+     - ``spec:drain_current``
+     - caught, I(VDDA) up to 6.04 mA, 6 of 9 points outside
+
+With M1 at half width the ratio to MB falls to 12, so the trim runs out at
+code 15 at every point and M1 carries 2.6 to 4.0 mA. S21 stays above the row's 12 dB,
+so ``spec:s21`` can't catch the fault, and the gain of the design is not
+lowered to catch it. The ``m1_half_width_s21`` entry also cannot run until
+``spec:s21`` passes, which waits for the layout. With the mirror at 1:2
+the trim reaches code 0 at seven points and still leaves I(VDDA) above
+4.2 mA at six of them. The figures under each fault at the nine points
+are given in the table below. Those of M1 at half width come from
+``signoff sim signoff/lna.toml sp --schematic`` on a copy with the patch
+applied and its schematic netlists written again, those of the mirror from the fault's own
+run in ``signoff run``.
+
+.. list-table:: Figures under the faults (schematic)
+   :header-rows: 1
+
+   * - Point
+     - M1 half width, I(VDDA) at code 15 (mA)
+     - S11 max (dB)
+     - S21 (dB)
+     - Mirror 1:2, code
+     - I(VDDA) (mA)
+   * - tt, -40 C
+     - 3.540
+     - -3.56
+     - 16.84
+     - 0
+     - 3.868
+   * - tt, 27 C
+     - 3.326
+     - -3.41
+     - 15.56
+     - 0
+     - 4.419
+   * - tt, 125 C
+     - 2.971
+     - -3.21
+     - 13.26
+     - 0
+     - 5.193
+   * - ss, -40 C
+     - 3.100
+     - -3.50
+     - 16.03
+     - 2
+     - 3.857
+   * - ss, 27 C
+     - 2.898
+     - -3.35
+     - 14.67
+     - 1
+     - 4.059
+   * - ss, 125 C
+     - 2.578
+     - -3.16
+     - 12.26
+     - 0
+     - 4.454
+   * - ff, -40 C
+     - 3.953
+     - -3.61
+     - 17.00
+     - 0
+     - 4.563
+   * - ff, 27 C
+     - 3.731
+     - -3.45
+     - 15.85
+     - 0
+     - 5.168
+   * - ff, 125 C
+     - 3.367
+     - -3.24
+     - 13.73
+     - 0
+     - 6.040
+
+
+7. Open items
+=============
+
+The items below are open and held on the pending list of the sign-off.
+
+- The layout of ``lna_top``, with its DRC, LVS and extraction, and every
+  row on the extracted netlist. Each row is met on the schematic only.
+- The stretch rows iip3 and area, and s22, which is unmet (Section 5).
+- The held-code sweep of I(VDDA) over temperature and supply that sets the
+  re-trim rule of a die.
+- The trim was sized with 5.0 % of I_D1 mismatch, while 5.10 % was
+  measured at the code of tt, 27 C (lna_bias datasheet, Section 3).
