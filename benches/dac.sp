@@ -22,6 +22,7 @@ Vout  iout   vss  {vreplica}
 Xdut  vddb vss trim0 trim1 trim2 trim3 iout lna_bias
 
 .control
+set num_threads=1
 set step_min = 1e9
 set step_max = -1e9
 set previous = 0

@@ -15,6 +15,7 @@ Vout  iout vss  {vreplica}
 Xdut  vdd vss iin iout bias_mirror
 
 .control
+set num_threads=1
 op
 let iout_ua = i(vout) * 1e6
 let vsg_v = v(vdd) - v(iin)

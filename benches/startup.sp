@@ -41,6 +41,7 @@ Xref0  rref rref 0 0 sg13_lv_nmos w=2u l=1u ng=1
 Xref1  rref rref 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
+set num_threads=1
 set settle_worst = 0
 set branch_worst = 0
 foreach bit 0 1

@@ -497,6 +497,5 @@ schematic run.
 
 These figures are of ``lna_bias`` alone, on the schematic, for a die
 without mismatch. The temperature drift of the copy from MB into M1 and of
-the replica is not in them, and the held-code sweep of I(VDDA) on
-``lna_top`` that the re-trim rule of the datasheet needs is not run yet
-(pending row ``nargen:calibration:routine``).
+the replica is not in them. The held-code sweep of I(VDDA) on ``lna_top``,
+which sets the re-trim rule, is in the lna_top datasheet, Section 7.

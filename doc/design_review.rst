@@ -255,8 +255,14 @@ that fails it, so each is rated high. The cases are listed in the table below.
        the 27 C code held IOUT leaves the 5 % window about 166.7 uA at ff,
        125 C (+10.71 %), tt, -40 C (-9.83 %) and ss, -40 C (-7.68 %), and a
        die trimmed at 27 C is sure to stay in it only from 20 C to 35 C.
-     - Open, not built yet. Held in the pending rows
-       ``nargen:calibration:routine`` and ``nargen:doc:datasheet``.
+     - Covered on the schematic. ``python -m nargen.study.held`` trims
+       ``lna_top`` at 27 C and 1.2 V at each corner and holds the code. The
+       die stays within 3.8 to 4.2 mA from -25 C to 50 C over the three
+       corners (ff sets both ends), and the lna_top datasheet (Section 7)
+       states that a die is re-trimmed on I(VDDA) at its operating
+       temperature and supply. ``tests/test_held.py`` holds the choice of
+       the tolerated range. Open: the hand-over datasheet, pending row
+       ``nargen:doc:datasheet``.
 
 
 2.1 Noise of a resistor written with hertz
@@ -318,8 +324,11 @@ findings are listed in the table below.
      - Fixed in the sizing study. L_S is a one-turn coil of 0.395 nH whose
        size was searched until the simulated Re(Z_in) of the per-finger
        cascode is 50.0 ohm at tt, 27 C; it lies from 46.8 to 51.6 ohm at
-       the nine points (``python -m nargen.sizing.match zin``). Open: the
-       ``s11`` row on ``lna_top``.
+       the nine points (``python -m nargen.sizing.match zin``). On the
+       schematic of ``lna_top`` the row ``s11`` is met at the nine points
+       after trim, worst -11.98 dB at ff, 125 C (``signoff run
+       signoff/lna.toml``, item ``s11/schematic``). Open: the row after
+       extraction, which waits for the layout.
    * - R11
      - L_G sized to M1's capacitance alone put the input resonance at
        4.65 GHz, because each coil carries about 90 fF at each end.
@@ -330,8 +339,10 @@ findings are listed in the table below.
      - Fixed in the sizing study. L_G is a 3-turn coil of 3.132 nH sized
        with every capacitance at the gate node, and S11 is -12.4 dB or
        better over the band at the nine points with a stand-in output load
-       (``python -m nargen.sizing.match s11``). Open: the ``s11`` row on
-       ``lna_top``.
+       (``python -m nargen.sizing.match s11``). With the real output
+       network of ``lna_top`` and its bias, S11 is -11.98 dB or better at
+       the nine points (item ``s11/schematic``). Open: the row after
+       extraction, which waits for the layout.
    * - R12
      - N = 20 needs 2.4 fingers of MB, N = 16 needs more current than code
        15 gives at ss, 125 C, and the trim test checked only the span ratio.
@@ -400,8 +411,13 @@ findings are listed in the table below.
        1.26 V is measured at the nine points (``python -m nargen.study.trim
        supply``, lna_bias datasheet). Longer core devices and a triode
        gate fed from the reference were tried and not kept (same
-       datasheet). Open: the held-code sweep of ``lna_top`` and the
-       re-trim rule.
+       datasheet). On ``lna_top`` with the 27 C code held, I(VDDA) moves
+       0.55 to 0.67 % for each 10 mV of VDDB, and stays in its window only
+       for VDDB within -20 to +20 mV of 1.2 V over the three corners
+       (``python -m nargen.study.held``, lna_top datasheet, Section 7).
+       The re-trim rule therefore names the supply as well as the
+       temperature. Open: the crossings at 1.14 V, pending row
+       ``nargen:study:crossings``.
    * - R17
      - The model's current-sheet L and the Wheeler estimate agreed within
        1 % while a partial-inductance sum over the drawn coil read 5 to 14 %
@@ -454,9 +470,11 @@ findings are listed in the table below.
 4. Status
 =========
 
-R3 and R8 are covered, and S3, R12, R17, R18 and R19 are fixed. R13 is
-fixed but for the sigma at the chosen code. R10 and
-R11 are fixed in the sizing study and wait for the ``s11`` row. R1, R4 and R5 are
+R3, R8, R14 and R15 are covered, and S3, R12, R17, R18 and R19 are fixed.
+R13 is fixed but for the sigma at the chosen code. R10 and R11 are fixed
+on the schematic of ``lna_top`` and wait for the ``s11`` row after
+extraction. R2 is covered on the schematic, with its ``spec:s21`` entry a
+listed miss. R1, R4 and R5 are
 partly covered: R1 by the trim sizing of ``lna_bias`` and its two rows, R4
 by the per-finger schematics and the sizing study's C_gg comparison, R5 by
 the inductor model and the own extraction of the read-back coils. Every other row, and the

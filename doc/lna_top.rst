@@ -282,6 +282,12 @@ figures are listed in the table below.
    * - op
      - ``id1_ma``
      - I(VDDA), the drain current of M1
+   * - iip3
+     - ``iip3_dbm``
+     - input third-order intercept, the worse of the two IM3 products
+   * - iip3
+     - ``gain_db``
+     - transducer gain at the lower tone
 
 The sp bench sweeps 1 to 20 GHz in steps of 25 MHz, which hold both band
 edges and 5.5 GHz. ngspice holds the 50 ohm source at the circuit
@@ -290,13 +296,34 @@ with the source's own noise taken out at the circuit temperature, F = 1 +
 (v_in^2 - 4 k T R_s) / (4 k T_0 R_s), where v_in^2 is the input-referred
 noise.
 
+The iip3 bench drives two tones at 5.50 and 5.60 GHz, each of -35 dBm
+available power from the 50 ohm source, so that both IM3 products (5.40
+and 5.70 GHz) lie in the band. After 2.5 ns of settling it samples RFOUT
+over one beat period of 10 ns at a fixed step of 6.25 ps, reads each tone
+and product by a discrete Fourier sum at its own frequency, and prints
+the worse of the two intercepts. The run stops with an error if a step is
+cut inside the window, because a cut step leaves spurs of the tones in
+the IM3 bins. The tones lie 100 MHz apart to keep the window short, and a
+spacing of 10 MHz read 0.24 dB lower at tt, 27 C. At -30 dBm a tone the
+intercept already reads 1.4 dB lower, so the level is kept at -35 dBm.
+
 Two figures are compared with hand calculations in ``tests/test_benches.py``.
 A 50 ohm source into a shunt R_B of 500 ohm, with a noiseless gain behind
 it, must give F - 1 = |R_s + jX|^2 / (R_s R_B) x T / T_0 at 27 and 125 C,
 and with a series L or C that puts the worst point at either band edge. The
 sp figures, mu among them, are held to the S-parameters of a resistive pi
 and of a unilateral stage worked through with numpy, including cases of mu
-just above and just below 1.
+just above and just below 1. The iip3 figure of a memoryless cubic
+stand-in is held to sqrt(4/3 |a1/a3|) at two values of a3, and a cubic
+into a notch puts the worse product on either side.
+
+``tests/test_iip3.py`` compares the iip3 bench on ``lna_top`` at tt, 27 C
+with a second computation. Single tones at 5.5 GHz of -40, -30 and -25 dBm
+give the complex gain G(E) = g0 + g1 E^2 + g2 E^4 against the source
+amplitude E, and E_IIP3^2 = |g0 / g1|. The fit gives -6.35 dBm against the
+bench's -6.81 dBm, and the test holds them within 1.5 dB. The gain g0
+agrees with the bench's ``gain_db`` within 0.1 dB, which holds the power
+reference of both.
 
 
 5. Results on the schematic
@@ -412,7 +439,7 @@ given in the table below, from that run.
      - -4.27
      - 4.487
 
-Every row is met at every point. The limits and the worst figures are
+Every binding row is met at every point. The limits and the worst figures are
 given in the table below.
 
 .. list-table:: Rows on the schematic
@@ -454,6 +481,37 @@ given in the table below.
      - at most -8 dB
      - -3.19 dB, unmet
      - ff, -40 C
+   * - iip3 (stretch)
+     - at least -10 dBm
+     - -8.63 dBm
+     - ff, 27 C
+
+The stretch row iip3 is given in the table below, from ``signoff sim
+signoff/lna.toml iip3 --schematic``, which trims at each point as the
+other benches do.
+
+.. list-table:: IIP3 on the schematic (dBm)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - -6.99
+     - -6.81
+     - -6.56
+   * - ss
+     - -5.30
+     - -5.20
+     - -4.83
+   * - ff
+     - -8.58
+     - -8.63
+     - -8.47
+
+The least intercept is -8.63 dBm at ff, 27 C, against at least -10 dBm.
+One run takes 27 to 39 s of one core.
 
 Re(Z_in) at 5.5 GHz is read at RFIN, through C_IN and L_G with the
 capacitance of their ends, and lies from 36.7 to 40.2 ohm. The 50.0 ohm of
@@ -580,15 +638,134 @@ run in ``signoff run``.
      - 6.040
 
 
-7. Open items
+7. Held code and the re-trim rule
+=================================
+
+A die is trimmed once, and its temperature and supplies then move.
+``python -m nargen.study.held`` trims ``lna_top`` at each corner at 27 C
+with VDDA = VDDB = 1.2 V, holds that code, and reads I(VDDA) on the
+schematic from -40 to 125 C in steps of 15 C, and at VDDA, VDDB and both
+from 1.14 to 1.26 V in steps of 10 mV. The current at the ends of each
+sweep is given in the table below, from that run.
+
+.. list-table:: I(VDDA) at the 27 C code held (mA)
+   :header-rows: 1
+
+   * - Corner, code
+     - 27 C, 1.2 V
+     - -40 C
+     - 125 C
+     - VDDB 1.14 V
+     - VDDB 1.26 V
+     - VDDA 1.14 V
+     - VDDA 1.26 V
+   * - tt, 8
+     - 4.034
+     - 3.806
+     - 4.211
+     - 3.700
+     - 4.356
+     - 4.025
+     - 4.047
+   * - ss, 10
+     - 3.990
+     - 3.871
+     - 3.993
+     - 3.586
+     - 4.386
+     - 3.985
+     - 3.997
+   * - ff, 6
+     - 4.059
+     - 3.750
+     - 4.406
+     - 3.786
+     - 4.319
+     - 4.037
+     - 4.092
+
+I(VDDA) follows VDDB by about 0.55 to 0.67 % for each 10 mV, because
+the reference of ``lna_bias`` runs from VDDB (lna_bias datasheet,
+Section 5), while VDDA alone moves it by less than 1 % over the whole
+sweep. The changes that a die trimmed at 27 C and 1.2 V tolerates before
+I(VDDA) leaves 3.8 to 4.2 mA are given in the table below, to the step of
+each sweep.
+
+.. list-table:: Tolerated change from the trim point
+   :header-rows: 1
+
+   * - Sweep
+     - tt
+     - ss
+     - ff
+     - All corners
+   * - temperature
+     - -40 to 110 C
+     - -40 to 125 C
+     - -25 to 50 C
+     - -25 to 50 C
+   * - VDDA
+     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V
+   * - VDDB
+     - 1.16 to 1.23 V
+     - 1.18 to 1.23 V
+     - 1.15 to 1.23 V
+     - 1.18 to 1.23 V
+   * - VDDA and VDDB together
+     - 1.16 to 1.22 V
+     - 1.18 to 1.23 V
+     - 1.15 to 1.22 V
+     - 1.18 to 1.22 V
+
+A die is therefore re-trimmed on I(VDDA) at its operating temperature and
+supply. A die trimmed at 27 C and 1.2 V holds the drain_current row only
+from -25 C to 50 C and for VDDB within -20 to +20 mV of the trim supply.
+These figures are for the schematic without mismatch, and for a die whose
+27 C current lies where the trim put it at that corner (4.034, 3.990 and
+4.059 mA). A die up to half a step off 4.0 mA at 27 C has less margin.
+For that die the same run gives 20 C to 35 C over the three corners, and
+less than the 10 mV step of VDDB.
+Temperature and supply were not moved together.
+
+
+8. Views and plots
+==================
+
+``python -m nargen.study.views touchstone`` trims ``lna_top`` at each of
+the nine points and writes its S-parameters from 1 to 20 GHz in steps of
+25 MHz as Touchstone files under ``build/touchstone/``. With ``--view`` it
+also writes the file of tt, 27 C (code 8) to ``views/lna_top_tt_27.s2p``,
+which is committed as the view of the hand-over. Its first line names the
+command, the point and the code.
+
+``python -m nargen.study.views plots`` writes the figure below. It shows
+S11, S21, S22 and NF from 1 to 10 GHz at tt, 27 C and at the two worst
+points, with the band shaded. The first worst point is the one of least
+S21 at 5.5 GHz (ss, 125 C), and the second the one of largest S11 in the
+band among the other eight (ff, 125 C). The same command prints the
+figures of every row at the nine points, which equal those of Section 5
+to the digits given there.
+
+.. figure:: figures/lna_top_response.png
+
+   S11, S21, S22 and NF of ``lna_top`` after trim, on the schematic
+   (``python -m nargen.study.views plots``).
+
+The output match is narrow. S22 reaches -39 dB at 5.55 GHz at tt, 27 C,
+but rises to -3.2 to -6.6 dB at the band edges. The noise figure is
+flat over the band, and S11 is centred in it at the three points shown.
+
+
+9. Open items
 =============
 
 The items below are open and held on the pending list of the sign-off.
 
 - The layout of ``lna_top``, with its DRC, LVS and extraction, and every
   row on the extracted netlist. Each row is met on the schematic only.
-- The stretch rows iip3 and area, and s22, which is unmet (Section 5).
-- The held-code sweep of I(VDDA) over temperature and supply that sets the
-  re-trim rule of a die.
+- The stretch row area, and s22, which is unmet (Section 5).
 - The trim was sized with 5.0 % of I_D1 mismatch, while 5.10 % was
   measured at the code of tt, 27 C (lna_bias datasheet, Section 3).

@@ -26,17 +26,25 @@ BOLTZMANN   = 1.380649e-23
 T0_K        = 290.0
 KELVIN      = 273.15
 
+# two-tone intercept, one beat period as the window
+TONES_MHZ   = (5500, 5600)
+TONE_DBM    = -35
+SETTLE_PS   = 2500
+SAMPLES     = 1600
+
 FIGURES = {
     "sp":    ("code", "id1_cal_ma", "s11_max_db", "s21_db", "mu_min",
               "s22_max_db", "re_zin_ohm"),
     "noise": ("code", "id1_cal_ma", "nf_max_db"),
     "op":    ("code", "id1_cal_ma", "idd_ma", "id1_ma"),
+    "iip3":  ("code", "id1_cal_ma", "gain_db", "iip3_dbm"),
 }
 
 TITLES = {
     "sp":    "lna_top S-parameters and stability",
     "noise": "lna_top noise figure over the band",
     "op":    "lna_top supply currents",
+    "iip3":  "lna_top two-tone third-order intercept",
 }
 
 
@@ -55,6 +63,27 @@ def index(mhz):
 
 def points(low, high):
     return (high - low) // STEP_MHZ + 1
+
+
+def products(tones=None):
+    """Lower IM3, lower tone, upper tone and upper IM3 in MHz."""
+    low, high = tones or TONES_MHZ
+    return 2 * low - high, low, high, 2 * high - low
+
+
+def window_ps(tones=None):
+    """One beat period, checked to hold a whole number of cycles of every
+    tone and product."""
+    tones = tones or TONES_MHZ
+    low, high = tones
+    if not 0 < low < high:
+        raise ValueError(f"tones {tones} MHz are not two rising frequencies")
+    window = 1e6 / (high - low)
+    for mhz in products(tones):
+        if mhz % (high - low):
+            raise ValueError(f"{mhz} MHz is not a whole number of cycles "
+                             f"in {window:g} ps")
+    return window
 
 
 # ---------------------------------------------------------------------------
@@ -227,7 +256,62 @@ def op_analysis():
     ])
 
 
-ANALYSES = {"sp": sp_analysis, "noise": noise_analysis, "op": op_analysis}
+def iip3_analysis():
+    window = window_ps()
+    step = window / SAMPLES
+    im3_low, low, high, im3_high = products()
+    lines = [
+        "* two-tone intermodulation over one beat period after settling",
+        "* The IM3 products sit near 60 dB under the tones, where the Newton",
+        "* error of the default reltol shows (0.2 dB on a cubic stand-in),",
+        "* so reltol is tightened. trtol is raised so that the truncation",
+        "* error never cuts the fixed step.",
+        "option reltol=1e-5 trtol=1000",
+        f"tran {step:g}p {SETTLE_PS + window:g}p {SETTLE_PS:g}p {step:g}p",
+        "",
+        "* The samples are read as they stand, which needs steps of exactly",
+        "* the set length. A cut step would leave spurs of the tones in the",
+        "* IM3 bins, so the run stops on one.",
+        "let run_steps = length(time)",
+        f"if run_steps < {SAMPLES}",
+        '  echo "Error: transient saved $&run_steps points, '
+        f'fewer than {SAMPLES}"',
+        "  quit",
+        "end",
+        f"let window_t = time[0,{SAMPLES - 1}]",
+        f"let window_v = v(rfout)[0,{SAMPLES - 1}]",
+        f"let run_dt   = window_t[1,{SAMPLES - 1}]"
+        f" - window_t[0,{SAMPLES - 2}]",
+        f"if vecmax(run_dt) - vecmin(run_dt) > {step * 1e-12 / 1000:g}",
+        '  echo "Error: transient steps were cut inside the window"',
+        "  quit",
+        "end",
+        "",
+        "* each tone and product as (amplitude / 2)^2",
+    ]
+    for mhz in (im3_low, low, high, im3_high):
+        phase = f"2 * pi * {mhz}e6 * window_t"
+        lines.append(f"let p_{mhz} = mean(window_v * cos({phase}))^2"
+                     f" + mean(window_v * sin({phase}))^2")
+    return "\n".join(lines + [
+        "",
+        "* intercept on each side, and the worse of the two",
+        f"let iip3_low  = pin_dbm + 5 * log10(p_{low} / p_{im3_low})",
+        f"let iip3_high = pin_dbm + 5 * log10(p_{high} / p_{im3_high})",
+        "let iip3_dbm  = iip3_low",
+        "if iip3_high < iip3_low",
+        "  let iip3_dbm = iip3_high",
+        "end",
+        "",
+        "* transducer gain of the lower tone",
+        f"let gain_db   = 10 * log10(2 * p_{low} / {Z0_OHM}) + 30 - pin_dbm",
+        "print gain_db",
+        "print iip3_dbm",
+    ])
+
+
+ANALYSES = {"sp": sp_analysis, "noise": noise_analysis, "op": op_analysis,
+            "iip3": iip3_analysis}
 
 
 # ---------------------------------------------------------------------------
@@ -258,7 +342,22 @@ TERMINATIONS = {
         f"Rin    rfin   0      {Z0_OHM}",
         f"Rout   rfout  0      {Z0_OHM}",
     ],
+    "iip3": [
+        "* pin_dbm is the available power of each tone from the 50 ohm source",
+        f".param pin_dbm = {TONE_DBM}",
+        f".param tone_v  = "
+        f"{{sqrt(8 * {Z0_OHM} * 1m * pwr(10, pin_dbm / 10))}}",
+        ".csparam pin_dbm = {pin_dbm}",
+        f"Vtone1 tone1  0      dc 0 sin(0 {{tone_v}} {TONES_MHZ[0]}e6)",
+        f"Vtone2 tone2  tone1  dc 0 sin(0 {{tone_v}} {TONES_MHZ[1]}e6)",
+        f"Rsrc   tone2  rfin   {Z0_OHM}",
+        f"Rload  rfout  0      {Z0_OHM}",
+    ],
 }
+
+# ngspice loads the devices on two threads unless told otherwise, and the
+# sign-off runs its decks side by side, so each deck is held to one.
+THREADS = "set num_threads=1"
 
 INSTANCE = ("Xdut   rfin   rfout  vdda  vddb  vss  trim0 trim1 trim2 trim3 "
             "lna_top")
@@ -279,6 +378,7 @@ def deck(name):
         INSTANCE,
         "",
         ".control",
+        THREADS,
         calibration(),
         "",
         ANALYSES[name](),

@@ -29,6 +29,8 @@ RIN, GM, GOUT = 40.0, 40e-3, 5e-3
 SHORT_L, SHORT_C, OPEN_C = 1e-15, 1e-6, 1e-18
 PI = {"rshunt1": 120.0, "rseries": 40.0, "rshunt2": 300.0}
 RB = 500.0
+A1 = 4.0
+NOTCH_L, NOTCH_R = 2e-9, 5.0
 
 
 def bench(name):
@@ -97,6 +99,52 @@ def noise_factor(temp, reactance=0.0):
     """F - 1 of a 50 ohm source through jX into R_B and a noiseless gain."""
     return (abs(Z0 + 1j * reactance) ** 2 / (Z0 * RB)
             * (temp + benches.KELVIN) / T0)
+
+
+def emf(dbm):
+    """Sine amplitude behind 50 ohm that makes dbm available."""
+    return np.sqrt(8 * Z0 * 1e-3 * 10 ** (dbm / 10))
+
+
+def intercept_dbm(a1, a3):
+    """Available power of a tone whose RFIN amplitude is sqrt(4/3 |a1/a3|),
+    the input being a matched 50 ohm."""
+    amplitude = np.sqrt(4 / 3 * abs(a1 / a3))
+    return 10 * np.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
+
+
+def two_tone(a1, a3, response=lambda f: 0.5, dbm=benches.TONE_DBM):
+    """IIP3 of each side and gain of the lower tone, read exactly as the
+    bench reads them: each tone keeps its own compression."""
+    amplitude = emf(dbm) / 2
+    tone = a1 * amplitude + 9 / 4 * a3 * amplitude ** 3
+    product = 3 / 4 * abs(a3) * amplitude ** 3
+    im3_low, low, high, im3_high = 1e6 * np.array(benches.products())
+
+    def side(f, f_product):
+        ratio = abs(tone * response(f)) / abs(product * response(f_product))
+        return dbm + 10 * np.log10(ratio)
+
+    output = abs(tone * response(low)) ** 2 / (2 * Z0)
+    gain = 10 * np.log10(output / (1e-3 * 10 ** (dbm / 10)))
+    return side(low, im3_low), side(high, im3_high), gain
+
+
+def notch_response(cnotch):
+    """RFOUT over the cubic's drive with the series LC notch, at the
+    frequency that the trapezoidal rule at the bench's step gives it."""
+    step = benches.window_ps() / benches.SAMPLES * 1e-12
+
+    def response(f):
+        w = 2 / step * np.tan(np.pi * f * step)
+        notch = NOTCH_R + 1j * w * NOTCH_L + 1 / (1j * w * cnotch)
+        load = 1 / (1 / Z0 + 1 / notch)
+        return load / (Z0 + load)
+    return response
+
+
+def notch_c(mhz):
+    return 1 / ((2 * np.pi * mhz * 1e6) ** 2 * NOTCH_L)
 
 
 # ---------------------------------------------------------------------------
@@ -230,11 +278,70 @@ def test_nf_takes_the_worst_band_edge(element, value, worst):
 
 
 # ---------------------------------------------------------------------------
+# Two-tone intercept
+# ---------------------------------------------------------------------------
+
+def test_tones_and_products_in_band_on_whole_cycles():
+    products = benches.products()
+    assert products == (5400, 5500, 5600, 5700)
+    assert all(benches.BAND_MHZ[0] <= mhz <= benches.BAND_MHZ[1]
+               for mhz in products)
+    window = benches.window_ps()
+    assert window == pytest.approx(10000)
+    for mhz in products:
+        assert mhz * 1e6 * window * 1e-12 == pytest.approx(
+            round(mhz * 1e6 * window * 1e-12), abs=1e-9)
+
+
+@pytest.mark.parametrize("tones", [(5500, 5601), (5500, 5530),
+                                   (5600, 5500), (5500, 5500)])
+def test_tones_off_whole_cycles_are_refused(tones):
+    with pytest.raises(ValueError):
+        benches.window_ps(tones)
+
+
+# one compressive and one expansive, their intercepts 9 dB apart
+@pytest.mark.parametrize("a3", [-150.0, 1200.0])
+def test_iip3_of_a_memoryless_cubic(a3):
+    low, high, gain = two_tone(A1, a3)
+    assert low == pytest.approx(high, abs=1e-9)
+
+    # the tones' own compression moves the reading off the intercept
+    assert low == pytest.approx(intercept_dbm(A1, a3), abs=0.15)
+    assert abs(intercept_dbm(A1, -150.0) - intercept_dbm(A1, 1200.0)) > 9
+
+    run = simulate("iip3", "cubic.spice", a1=A1, a3=a3)
+    assert run.figures["iip3_dbm"] == pytest.approx(low, abs=0.005)
+    assert run.figures["gain_db"] == pytest.approx(gain, abs=0.005)
+
+
+# a notch under the lower IM3 product takes it down more than its tone,
+# so the upper side is the worse one; a notch over the upper one swaps them
+@pytest.mark.parametrize("notch_mhz, worse", [(5250, "high"),
+                                              (5850, "low")])
+def test_iip3_takes_the_worse_side(notch_mhz, worse):
+    cnotch = notch_c(notch_mhz)
+    low, high, _ = two_tone(A1, -150.0, notch_response(cnotch))
+    assert abs(low - high) > 1.5
+    assert bool(high < low) == (worse == "high")
+
+    run = simulate("iip3", "cubic_notch.spice", a1=A1, a3=-150.0,
+                   lnotch=NOTCH_L, cnotch=cnotch, rnotch=NOTCH_R)
+    assert run.figures["iip3_dbm"] == pytest.approx(min(low, high),
+                                                    abs=0.01)
+
+
+def test_cut_step_in_the_window_fails():
+    with pytest.raises(SimulationError, match="steps were cut"):
+        simulate("iip3", "cubic_edges.spice")
+
+
+# ---------------------------------------------------------------------------
 # Printed figures
 # ---------------------------------------------------------------------------
 
 STAND_INS = {"sp": "attenuator.spice", "noise": "noise.spice",
-             "op": "trim.spice"}
+             "op": "trim.spice", "iip3": "cubic.spice"}
 
 
 @pytest.fixture(scope="module")

@@ -35,12 +35,13 @@ The table below lists where each kind of file lives.
 | nargen/primitives/ | rf_transistor, mirror, diff_pair, rppd_array, cmim_array, guard_ring, spiral, and the channel router that wires a block |
 | nargen/blocks/ | bias_mirror, lna_bias, lna_top, and the small cells that hold each primitive to DRC and LVS |
 | nargen/sizing/ | design equations (1) to (12), Miller factor measurement, input sizing (`python -m nargen.sizing.design`) and device study (`python -m nargen.sizing.device`) |
-| nargen/study/ | ngspice runs at the specification's corners, the trim sizing of lna_bias (`python -m nargen.study.trim size` or `report`), the replica ratio (`python -m nargen.study.replica`) and the output network and figures of lna_top (`python -m nargen.study.lna design`, `report` or `stability`) |
+| nargen/study/ | ngspice runs at the specification's corners, the trim sizing of lna_bias (`python -m nargen.study.trim size` or `report`), the replica ratio (`python -m nargen.study.replica`), the output network and figures of lna_top (`python -m nargen.study.lna design`, `report` or `stability`), its held-code drift (`python -m nargen.study.held`), and its Touchstone views and plots (`python -m nargen.study.views touchstone` or `plots`) |
 | nargen/build.py | writes netlists (`make views` renews cells/ and models/) and GDS |
 | nargen/models/ | the inductor2 pi model (`python -m nargen.models.inductor`), and the partial-inductance sum over drawn coils that checks it (`python -m nargen.models.drawn report`, or `fit` for the model's coefficients) |
 | nargen/extract.py | own extraction of cells with coils (`make extract`), which Magic cannot extract |
 | nargen/checks/ | the spiral layout check (`make spiral-check`) |
 | cells/, models/ | generated schematic netlists and inductor model, committed |
+| views/ | hand-over views: S-parameters of lna_top at tt, 27 C as Touchstone |
 | benches/ | ngspice decks of the specification's benches; those of lna_top, with the trim calibration, are written by `python -m nargen.benches` (`make benches`) |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending |
 | tests/ | pytest suites, own inputs in tests/cases, planted faults in tests/faults |
