@@ -331,7 +331,7 @@ followed by the chosen coil and the cascode's C_in with it.
 At a held 4.0 mA the process corners move Re(Z_in) by under 1 ohm and
 temperature by about 4 ohm, so one L_S serves every point. The sweep is
 compared with a second computation at tt, 27 C: the Y matrix of the cascode
-between gate and source, with L_S added by hand as Z_in = 1 / (y_gg -
+between gate and source, with L_S added in closed form as Z_in = 1 / (y_gg -
 y_gs y_sg / (y_ss + 1 / j omega L_S)). It gives 40.57 and 71.51 ohm at
 0.3 and 0.6 nH, equal to the direct runs (same command).
 ``tests/test_match.py`` holds the two within 1 % on an eight-finger
@@ -493,7 +493,7 @@ Every corner is worst at 125 C, at the lower band edge. The worst points of
 the three corners are tt, 27 C at -13.56 dB, ss, 125 C at -12.42 dB and
 ff, 125 C at -13.13 dB. The real part at RFIN is about 38 ohm although
 Re(Z_in) at the gate is 50 ohm, because the end capacitance of L_G and
-C_IN's plate transform it. The S11 of the deck is compared by hand with
+C_IN's plate transform it. The S11 of the deck is compared with
 (Z - 50) / (Z + 50) of the simulated Z into RFIN at f_o, which gives
 -17.76 dB at tt, 27 C for both. ``tests/test_match.py`` holds the deck's
 S11 and NF lines on a 100 ohm load to -9.542 dB and 1.811 dB at 27 C.

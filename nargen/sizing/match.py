@@ -608,7 +608,7 @@ def study_zin(l_s=None):
     y = y_matrix(typical.bias)
     print()
     print("Check at tt, 27 C: Z_in from the cascode's gate-source Y matrix "
-          "with L_S added by hand")
+          "with L_S added in closed form")
     for index in (2, 4):
         value = L_S_SWEEP[index]
         hand = source_degenerated(y, value, F_ZIN)
@@ -740,7 +740,7 @@ def study_s11(plate_check=True):
     hand = db(reflection(typical.z_centre))
     print(f"check at tt, 27 C, {F_O / 1e9:.3f} GHz: S11 "
           f"{typical.s11_centre_db:.2f} dB from the deck, {hand:.2f} dB from "
-          f"Z(RFIN) by hand")
+          f"Z(RFIN) in closed form")
 
     if plate_check:
         other = band_run("tt", 27, l_g, l_s, bias=bias["tt", 27],

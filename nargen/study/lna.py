@@ -478,7 +478,7 @@ def tune_tap(output, code, extra=None, f=F_MATCH, at=TUNE_POINT):
     """Tap sizes that match RFOUT at f, set by simulation.
 
     Each round reads the tank from the simulated S22 with the present tap,
-    solves the tap by hand for that tank, rounds it to the 5 nm grid and
+    solves the tap in closed form for that tank, rounds it to the 5 nm grid and
     runs again. Returns the output and one (C_O1, C_O2, S22 dB) per run.
     """
     steps = []
