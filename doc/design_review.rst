@@ -384,10 +384,10 @@ findings are listed in the table below.
        ``tests/test_calibration.py`` holds the bisection equal to a full
        16-code sweep with the target in each of the 15 intervals, at
        unequal distances in both orders, beyond both end codes, and with a
-       failed operating point. The whole ``signoff run`` with its faults
-       took 19.1 minutes with ``-j 2`` while three studies shared the
-       machine (``signoff run signoff/lna.toml -j 2``; ``.ci/run`` prints each stage's
-       time).
+       failed operating point. The whole ``signoff run signoff/lna.toml
+       -j 2`` with its faults and the iip3 bench took 23.0 minutes (44
+       CPU-minutes) against the plan's 40, and ``.ci/run`` prints each
+       stage's time.
    * - R15
      - ngspice holds the 50 ohm source at the circuit temperature, so three
        common forms of NF gave 2.44, 1.90 and 3.28 dB for one circuit.
