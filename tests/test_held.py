@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from nargen.study import held
+from nargen.study import held, lna
 from nargen.study.runner import SimulationError
 
 TEMPS = (-40, -25, 27, 80, 125)
@@ -167,59 +167,15 @@ def test_garbled_ranges_fail(ranges):
 
 
 # ---------------------------------------------------------------------------
-# Limits
-# ---------------------------------------------------------------------------
-
-LIMITS_ROW = """\
-[[spec]]
-name   = "drain_current"
-figure = "op.id1_ma"
-min    = {low}
-max    = {high}
-unit   = "mA"
-"""
-
-
-def limits_file(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    return path
-
-
-def test_drain_limits_of_the_locked_row():
-    assert held.drain_limits() == pytest.approx((3.8, 4.2), abs=1e-12)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    LIMITS_ROW.format(low=3.8, high=4.2) * 2,
-    LIMITS_ROW.format(low=4.2, high=3.8),
-    LIMITS_ROW.format(low=0, high=4.2),
-    LIMITS_ROW.format(low='"3.8"', high=4.2),
-    LIMITS_ROW.format(low="nan", high=4.2),
-    LIMITS_ROW.replace("max    = {high}\n", "").format(low=3.8),
-    LIMITS_ROW.replace('"mA"', '"uA"').format(low=3.8, high=4.2),
-])
-def test_drain_limits_refuse_garbled_row(tmp_path, text):
-    with pytest.raises(ValueError):
-        held.drain_limits(limits_file(tmp_path, text))
-
-
-def test_drain_limits_refuse_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        held.drain_limits(tmp_path / "absent.toml")
-
-
-# ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
 def test_deck_sets_both_supplies_and_trim_bits_on_vddb():
-    lines = held.held_deck(9, vdda=1.14, vddb=1.26).splitlines()
+    lines = lna.op_deck(9, vdda=1.14, vddb=1.26).splitlines()
     assert lines[0].startswith("* ")
     for line in ("Vdda  vdda  0  1.14", "Vddb  vddb  0  1.26",
-                 "Vt0   trim0 0  1.26", "Vt1   trim1 0  0",
-                 "Vt2   trim2 0  0", "Vt3   trim3 0  1.26",
+                 "Vt0   trim0 0  1.26", "Vt1   trim1 0  0.0",
+                 "Vt2   trim2 0  0.0", "Vt3   trim3 0  1.26",
                  "echo idda_ma = $&ia"):
         assert line in lines
 

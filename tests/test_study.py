@@ -603,6 +603,7 @@ name   = "drain_current"
 figure = "op.id1_ma"
 min    = {low}
 max    = {high}
+unit   = "mA"
 """
 
 
@@ -614,6 +615,13 @@ def limits_file(tmp_path, text):
 
 def test_drain_window_of_the_locked_row():
     assert trim.drain_window() == pytest.approx((0.95, 1.05), rel=1e-12)
+    assert trim.drain_limits() == pytest.approx((3.8, 4.2), abs=1e-12)
+
+
+def test_drain_limits_of_a_written_row(tmp_path):
+    path = limits_file(tmp_path, LIMITS_ROW.format(low=3.6, high=4.4))
+    assert trim.drain_limits(path) == pytest.approx((3.6, 4.4), abs=1e-12)
+    assert trim.drain_window(path) == pytest.approx((0.9, 1.1), rel=1e-12)
 
 
 @pytest.mark.parametrize("text", [
@@ -622,9 +630,15 @@ def test_drain_window_of_the_locked_row():
     LIMITS_ROW.format(low=4.2, high=3.8),
     LIMITS_ROW.format(low=0, high=4.2),
     LIMITS_ROW.format(low='"3.8"', high=4.2),
+    LIMITS_ROW.format(low="nan", high=4.2),
+    LIMITS_ROW.format(low="true", high=4.2),
     LIMITS_ROW.replace("max    = {high}\n", "").format(low=3.8),
+    LIMITS_ROW.replace('"mA"', '"uA"').format(low=3.8, high=4.2),
+    LIMITS_ROW.replace('unit   = "mA"\n', "").format(low=3.8, high=4.2),
 ])
 def test_drain_window_refuses_garbled_limits(tmp_path, text):
+    with pytest.raises(ValueError):
+        trim.drain_limits(limits_file(tmp_path, text))
     with pytest.raises(ValueError):
         trim.drain_window(limits_file(tmp_path, text))
 

@@ -5,14 +5,12 @@
 import argparse
 import math
 import sys
-import tomllib
 from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
 
-from nargen.models import inductor
 from nargen.study import lna, runner, trim
 
 COMMAND = "python -m nargen.study.held"
@@ -31,30 +29,6 @@ TRIM_AGREEMENT = 1e-4
 
 # at most two ngspice runs at once
 JOBS = 2
-
-
-# ---------------------------------------------------------------------------
-# Limits
-# ---------------------------------------------------------------------------
-
-def drain_limits(limits=LIMITS):
-    """Least and greatest I(VDDA) in mA that the drain_current row
-    allows."""
-    with open(limits, "rb") as handle:
-        table = tomllib.load(handle)
-    rows = [row for row in table.get("spec", [])
-            if row.get("name") == "drain_current"]
-    if len(rows) != 1:
-        raise ValueError(f"{limits}: {len(rows)} drain_current rows, not 1")
-    row = rows[0]
-    low, high = row.get("min"), row.get("max")
-    if not all(_number(value) for value in (low, high)) \
-            or not 0 < low < high:
-        raise ValueError(f"{limits}: drain_current limits {low}, {high}")
-    if row.get("unit") != "mA":
-        raise ValueError(f"{limits}: drain_current unit {row.get('unit')!r}"
-                         f", not 'mA'")
-    return float(low), float(high)
 
 
 # ---------------------------------------------------------------------------
@@ -97,19 +71,7 @@ def tolerated(currents, trim_at, low, high, conditions):
     if bad:
         raise ValueError(f"no figure at {bad}")
 
-    points = sorted(planned)
-
-    def inside(point):
-        return low <= currents[point] <= high
-
-    if not inside(trim_at):
-        return None
-    first = last = points.index(trim_at)
-    while first > 0 and inside(points[first - 1]):
-        first -= 1
-    while last < len(points) - 1 and inside(points[last + 1]):
-        last += 1
-    return points[first], points[last]
+    return trim.unbroken_run(currents, trim_at, low, high)
 
 
 def narrowest(ranges):
@@ -141,30 +103,8 @@ def narrowest(ranges):
 # Decks and runs
 # ---------------------------------------------------------------------------
 
-def held_deck(code, vdda=TRIM_SUPPLY, vddb=TRIM_SUPPLY):
-    """Supply currents at one code and one pair of supplies. A high trim
-    bit sits on VDDB."""
-    lines = ["* lna_top operating point at a held trim code",
-             f".include {inductor.LIBRARY}",
-             f"Vdda  vdda  0  {vdda:g}",
-             f"Vddb  vddb  0  {vddb:g}"]
-    lines += [f"Vt{bit}   trim{bit} 0  {value * vddb:g}"
-              for bit, value in enumerate(lna.bits(code))]
-    lines += ["Rin   rfin  0  50",
-              "Rout  rfout 0  50",
-              lna.DUT,
-              *lna.CONTROL,
-              "op",
-              "let ia = -i(vdda) * 1e3",
-              "let ib = -i(vddb) * 1e3",
-              "echo idda_ma = $&ia",
-              "echo iddb_ma = $&ib",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def vdda_current(netlist, corner, temp, code, vdda, vddb):
-    run = lna._run(held_deck(code, vdda, vddb), netlist, corner, temp,
+    run = lna._run(lna.op_deck(code, vdda, vddb), netlist, corner, temp,
                    want=("idda_ma", "iddb_ma"))
     return run.figures["idda_ma"]
 
@@ -406,7 +346,7 @@ def summary(results, ranges_of):
 
 
 def report(results, out=sys.stdout, limits=LIMITS):
-    low, high = drain_limits(limits)
+    low, high = trim.drain_limits(limits)
     print(f"lna_top held-code sweeps ({COMMAND})", file=out)
     print(f"trim at {TRIM_TEMP} C with VDDA = VDDB = {TRIM_SUPPLY:g} V to "
           f"the code nearest {lna.TARGET_MA:g} mA of I(VDDA), then held",
@@ -432,7 +372,7 @@ def report(results, out=sys.stdout, limits=LIMITS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
-    drain_limits()
+    trim.drain_limits()
     report(held_sweeps(lna.netlist_text()))
     return 0
 

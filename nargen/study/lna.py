@@ -85,10 +85,11 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def _supplies(code=0):
-    lines = [f"Vdda  vdda  0  {VDD}",
-             f"Vddb  vddb  0  {VDD}"]
-    lines += [f"Vt{bit}   trim{bit} 0  {value * VDD}"
+def _supplies(code=0, vdda=VDD, vddb=VDD):
+    """Supplies, and the trim bits with a high bit on VDDB."""
+    lines = [f"Vdda  vdda  0  {vdda}",
+             f"Vddb  vddb  0  {vddb}"]
+    lines += [f"Vt{bit}   trim{bit} 0  {value * vddb}"
               for bit, value in enumerate(bits(code))]
     return lines
 
@@ -120,20 +121,24 @@ def calibration_deck():
     return "\n".join(lines)
 
 
-def op_deck(code):
-    """Supply currents at one code."""
+# supply currents at the applied code
+OP_LINES = ["op",
+            "let ia = -i(vdda) * 1e3",
+            "let ib = -i(vddb) * 1e3",
+            "echo idda_ma = $&ia",
+            "echo iddb_ma = $&ib"]
+
+
+def op_deck(code, vdda=VDD, vddb=VDD):
+    """Supply currents at one code and one pair of supplies."""
     return "\n".join(["* lna_top operating point at one trim code",
                       f".include {inductor.LIBRARY}",
-                      *_supplies(code),
+                      *_supplies(code, vdda, vddb),
                       "Rin   rfin  0  50",
                       "Rout  rfout 0  50",
                       DUT,
                       *CONTROL,
-                      "op",
-                      "let ia = -i(vdda) * 1e3",
-                      "let ib = -i(vddb) * 1e3",
-                      "echo idda_ma = $&ia",
-                      "echo iddb_ma = $&ib",
+                      *OP_LINES,
                       ".endc", ".end", ""])
 
 
@@ -177,13 +182,9 @@ def sp_deck(code, wide=True):
              f"Vp2   rfout 0  dc 0 ac 0 portnum 2 z0 {Z0:g}",
              DUT,
              *CONTROL,
-             "op",
-             "let ia = -i(vdda) * 1e3",
-             "let ib = -i(vddb) * 1e3",
+             *OP_LINES,
              "let vx = v(xdut.cascode)",
              "let vr = v(xdut.replica)",
-             "echo idda_ma = $&ia",
-             "echo iddb_ma = $&ib",
              "echo drain_m1_v = $&vx",
              "echo drain_mb_v = $&vr",
              *sweeps,
@@ -191,17 +192,20 @@ def sp_deck(code, wide=True):
     return "\n".join(lines)
 
 
+# The load's own noise is no part of the two-port's noise factor. Left
+# noisy at the circuit temperature it adds 0.32 dB at ss, 125 C.
+NOISE_PORTS = ["Vrf   src   0  dc 0 ac 1",
+               f"Rs    src   rfin  {Z0:g}",
+               f"Rl    rfout 0  {Z0:g} noisy=0"]
+
+
 def noise_deck(code):
     """Input-referred noise over the band, 50 ohm source, noiseless load."""
-    # The load's own noise is no part of the two-port's noise factor. Left
-    # noisy at the circuit temperature it adds 0.32 dB at ss, 125 C.
     low, high = BAND
     lines = ["* lna_top noise at one trim code",
              f".include {inductor.LIBRARY}",
              *_supplies(code),
-             "Vrf   src   0  dc 0 ac 1",
-             f"Rs    src   rfin  {Z0:g}",
-             f"Rl    rfout 0  {Z0:g} noisy=0",
+             *NOISE_PORTS,
              DUT,
              *CONTROL,
              f"noise v(rfout) vrf lin {BAND_POINTS} {low:.6e} {high:.6e}",

@@ -270,8 +270,8 @@ def centring_margins(table, wanted, sigma=MB_SIGMA):
     return below, above
 
 
-def drain_window(limits=LIMITS):
-    """Lowest and highest ratio to its centre that the drain_current row
+def drain_limits(limits=LIMITS):
+    """Least and greatest I(VDDA) in mA that the drain_current row
     allows."""
     with open(limits, "rb") as handle:
         table = tomllib.load(handle)
@@ -279,10 +279,23 @@ def drain_window(limits=LIMITS):
             if row.get("name") == "drain_current"]
     if len(rows) != 1:
         raise ValueError(f"{limits}: {len(rows)} drain_current rows, not 1")
-    low, high = rows[0].get("min"), rows[0].get("max")
-    if not all(isinstance(value, (int, float)) for value in (low, high)) \
-            or not 0 < low < high:
+    row = rows[0]
+    low, high = row.get("min"), row.get("max")
+    finite = all(isinstance(value, (int, float))
+                 and not isinstance(value, bool) and math.isfinite(value)
+                 for value in (low, high))
+    if not finite or not 0 < low < high:
         raise ValueError(f"{limits}: drain_current limits {low}, {high}")
+    if row.get("unit") != "mA":
+        raise ValueError(f"{limits}: drain_current unit {row.get('unit')!r}"
+                         f", not 'mA'")
+    return float(low), float(high)
+
+
+def drain_window(limits=LIMITS):
+    """Lowest and highest ratio to its centre that the drain_current row
+    allows."""
+    low, high = drain_limits(limits)
     centre = (low + high) / 2
     return low / centre, high / centre
 
@@ -314,6 +327,25 @@ def held_code(table, corner, trim_temp=TRIM_TEMP, target=NOMINAL_IOUT_UA):
     return code, to_target, to_trimmed
 
 
+def unbroken_run(values, centre, low, high):
+    """Least and greatest point of the unbroken run about centre whose
+    values lie within low and high; None where centre itself lies
+    outside. The walk stops at the first point outside on each side."""
+    points = sorted(values)
+
+    def inside(point):
+        return low <= values[point] <= high
+
+    if not inside(centre):
+        return None
+    first = last = points.index(centre)
+    while first > 0 and inside(points[first - 1]):
+        first -= 1
+    while last < len(points) - 1 and inside(points[last + 1]):
+        last += 1
+    return points[first], points[last]
+
+
 def held_window(ratios, low, high, trim_temp=TRIM_TEMP):
     """Coldest and hottest swept temperature of the unbroken run about
     trim_temp whose ratios lie within low and high; None where trim_temp
@@ -322,19 +354,7 @@ def held_window(ratios, low, high, trim_temp=TRIM_TEMP):
         raise ValueError(f"window {low}..{high} does not hold 1")
     if trim_temp not in ratios:
         raise ValueError(f"no ratio at {trim_temp} C")
-    temps = sorted(ratios)
-
-    def inside(temp):
-        return low <= ratios[temp] <= high
-
-    if not inside(trim_temp):
-        return None
-    first = last = temps.index(trim_temp)
-    while first > 0 and inside(temps[first - 1]):
-        first -= 1
-    while last < len(temps) - 1 and inside(temps[last + 1]):
-        last += 1
-    return temps[first], temps[last]
+    return unbroken_run(ratios, trim_temp, low, high)
 
 
 def drift_margin(currents, low, high):
