@@ -37,8 +37,8 @@ Vkick  rkd_s  rkd 0
 Xkick  rkd rkg 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 Eref   rref_s 0   xdut.n1 0 1
 Vref   rref_s rref 0
-Xref0  rref rref 0 0 sg13_lv_nmos w=2u l=1u ng=1
-Xref1  rref rref 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xref0  rref rref 0 0 sg13_lv_nmos w=4u l=2u ng=1
+Xref1  rref rref 0 0 sg13_lv_nmos w=4u l=2u ng=1
 
 .control
 set num_threads=1

@@ -55,17 +55,17 @@ instance per finger.
      - 8 fingers of 5/1 um a side, common centroid, one dummy each end
    * - MN1, MN2 (K = 4)
      - sg13_lv_nmos
-     - 2 and 8 fingers of 2/1 um
+     - 2 and 8 fingers of 4/2 um
    * - MN3, copy into ``bias_mirror``
      - sg13_lv_nmos
-     - 4 fingers of 2/1 um (twice MN1)
+     - 4 fingers of 4/2 um (twice MN1)
    * - R0
      - rppd, 2 um wide
-     - 192.7 ohm
+     - 198.2 ohm
    * - Trim segments 1 to 15
      - rppd, 8 um wide
-     - 179.6, 168.0, 157.5, 147.7, 138.9, 130.7, 123.1, 116.3, 109.9,
-       104.0, 98.9, 94.2, 89.8, 86.3, 83.2 ohm
+     - 187.4, 175.2, 164.1, 153.7, 144.4, 135.6, 127.6, 120.4, 113.6,
+       107.4, 101.7, 96.7, 92.0, 87.8, 84.3 ohm
    * - Triode part of R_T
      - sg13_lv_nmos, gate on VDDB
      - 2 fingers of 1/0.5 um
@@ -100,9 +100,9 @@ segment well above the resistance of its switch.
 The output current was simulated on the schematic at tt, ss and ff and at
 -40, 27 and 125 C, at every code, with ``python -m nargen.study.trim
 report``. The same segments were run twice: with the triode NMOS in R_T, and
-with R_T of rppd only, R0 re-sized to 1328.9 ohm so that code 10 again gives
-the same current at tt, 27 C. The results are given in the table below, in
-uA at IOUT.
+with R_T of rppd only, R0 re-sized to 1319.6 ohm so that code 10 gives
+166.7 uA (4.0 mA / 24) at tt, 27 C. The results are given in the table
+below, in uA at IOUT.
 
 .. list-table:: Output current at codes 0, 10 and 15
    :header-rows: 1
@@ -111,46 +111,46 @@ uA at IOUT.
      - Triode in R_T, 0 / 10 / 15
      - rppd only, 0 / 10 / 15
    * - tt, -40 C
-     - 83.2 / 193.4 / 295.1
-     - 66.5 / 130.8 / 182.4
+     - 78.1 / 187.2 / 289.9
+     - 63.0 / 127.8 / 180.4
    * - tt, 27 C
-     - 95.4 / 199.1 / 275.3
-     - 84.4 / 166.6 / 231.2
+     - 91.4 / 197.5 / 277.5
+     - 81.5 / 166.7 / 235.1
    * - tt, 125 C
-     - 112.1 / 197.7 / 241.6
-     - 118.9 / 228.3 / 285.3
+     - 109.6 / 200.1 / 247.3
+     - 117.0 / 234.6 / 294.3
    * - ss, -40 C
-     - 70.2 / 167.8 / 259.7
-     - 55.2 / 109.9 / 154.1
+     - 66.6 / 163.3 / 255.7
+     - 52.9 / 108.2 / 153.4
    * - ss, 27 C
-     - 81.3 / 173.0 / 241.2
-     - 70.8 / 140.8 / 196.2
+     - 78.6 / 172.6 / 244.2
+     - 68.9 / 141.8 / 200.6
    * - ss, 125 C
-     - 96.4 / 172.1 / 211.3
-     - 100.5 / 194.4 / 246.3
+     - 94.9 / 175.2 / 217.1
+     - 99.5 / 200.8 / 255.1
    * - ff, -40 C
-     - 97.9 / 219.6 / 327.7
-     - 80.5 / 156.7 / 217.1
+     - 91.2 / 211.2 / 320.3
+     - 75.6 / 152.0 / 213.4
    * - ff, 27 C
-     - 111.2 / 225.4 / 307.1
-     - 101.4 / 198.6 / 273.7
+     - 105.9 / 222.2 / 307.6
+     - 97.2 / 197.4 / 276.7
    * - ff, 125 C
-     - 129.9 / 223.9 / 271.6
-     - 142.4 / 269.7 / 330.4
+     - 126.2 / 225.2 / 276.4
+     - 139.2 / 275.7 / 339.4
    * - spread at code 10
-     - 1.343
-     - 2.455
+     - 1.379
+     - 2.549
 
-With R_T of rppd only, the current rises 1.7 times from -40 C to 125 C at
-each corner, as the plan's rough reference did. The triode NMOS, whose
+With R_T of rppd only, the current at code 10 rises 1.8 times from -40 C
+to 125 C at each corner, as the plan's rough reference did. The triode NMOS, whose
 resistance follows 1/mobility, cancels most of that, and the spread that
 remains is mostly process (ss to ff).
 
 The current follows I = a R_T^-n. A fit over the 16 codes, with the
 unseen series resistance (triode NMOS and switches) as a second free
-parameter, gives n = 1.49 to 1.57 at -40 C and 1.74 to 1.81 at 27 C. At
+parameter, gives n = 1.48 to 1.54 at -40 C and 1.73 to 1.78 at 27 C. At
 125 C the triode NMOS carries most of R_T at the high codes, the current
-flattens there, and the fit (n = 3.4 to 3.5) describes that flattening
+flattens there, and the fit (n = 3.1 to 3.4) describes that flattening
 rather than a power law.
 
 
@@ -178,29 +178,91 @@ below.
      - 23.19 (ss, -40 C) to 24.22 (ff, 125 C)
    * - IOUT that gives 4.0 mA
      - 165.2 uA (ff, 125 C) to 172.5 uA (ss, -40 C)
-   * - 1-sigma of I_D1 at a fixed IOUT (MB, MBC, M1, M2), tt, 27 C
-     - 3.95 % (3.87 % at ss, 3.97 % at ff)
-   * - 1-sigma of IOUT (lna_bias), tt, 27 C, at code 10
-     - 3.01 %
-   * - the same at code 8, the code chosen at tt, 27 C
-     - 3.22 %
-   * - 1-sigma of I_D1 at a held code, both together, at code 10
-     - 4.97 %
-   * - the same at code 8
-     - 5.10 %
 
-The mismatch figures come from 40 seeds each with the kit's mismatch
-models (``python -m nargen.study.replica`` and ``python -m
-nargen.study.trim mismatch``, which prints every code), and add in
-quadrature. The spread of IOUT falls from 4.04 % at code 0 to 2.42 % at
-code 15 as V_GS - V_T of the core devices rises. The trim sizing takes
-5.0 % as the 1-sigma MB mismatch, in place of the plan's assumed 3.7 %.
-That figure was taken at code 10, while the code chosen at tt, 27 C is 8,
-where the two together give 5.10 %. With 5.10 % the centring margins of
-Section 4 fall from 7.8 and 7.9 % to 7.5 and 7.6 %, but the span needed
-rises from 2.089 to 2.101, which the span at ff, 125 C (2.091) misses by
-0.5 %. The trim is not sized again here, and the pending row
-``nargen:study:trim_sigma`` holds it.
+The 1-sigma die mismatch of I_D1 at a held code has two parts: the
+replica (MB, MBC, M1 and M2 at a fixed IOUT) and IOUT itself, the output
+of ``lna_bias`` at that code. ``python -m nargen.study.trim mismatch``
+runs both over seeds 1 to 40 with the kit's mismatch models at each of
+the nine points, reads IOUT's spread at every code, and adds the two in
+quadrature at the code chosen at that point. The results are given in
+the table below, from that run.
+
+.. list-table:: Mismatch at the code of each point, 1-sigma over mean
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - IOUT
+     - Replica
+     - I_D1 at a held code
+   * - tt, -40 C
+     - 9
+     - 2.36 %
+     - 4.26 %
+     - 4.87 %
+   * - tt, 27 C
+     - 8
+     - 1.99 %
+     - 3.95 %
+     - 4.42 %
+   * - tt, 125 C
+     - 7
+     - 1.59 %
+     - 3.34 %
+     - 3.70 %
+   * - ss, -40 C
+     - 11
+     - 2.30 %
+     - 4.16 %
+     - 4.75 %
+   * - ss, 27 C
+     - 10
+     - 1.95 %
+     - 3.87 %
+     - 4.34 %
+   * - ss, 125 C
+     - 9
+     - 1.57 %
+     - 3.31 %
+     - 3.66 %
+   * - ff, -40 C
+     - 7
+     - 2.41 %
+     - 4.32 %
+     - 4.95 %
+   * - ff, 27 C
+     - 6
+     - 2.03 %
+     - 3.97 %
+     - 4.46 %
+   * - ff, 125 C
+     - 4
+     - 1.65 %
+     - 3.31 %
+     - 3.69 %
+
+The greatest is 4.95 % at ff, -40 C, and the trim sizing takes 5.0 % as the
+1-sigma of I_D1, in place of the plan's assumed 3.7 %; the same run prints
+that 5.0 % covers the greatest. The spread is largest when cold, as
+V_GS - V_T of the devices falls, and the spread of IOUT falls with the
+code, from 2.96 to 3.31 % at code 0 at -40 C to 1.84 to 1.95 % at code 15.
+With 40 seeds the standard error of a 1-sigma figure is about 11 % of it,
+so the 0.05 % between 4.95 % and 5.0 % is well inside the uncertainty of
+the measurement. The row ``drain_current_mismatch`` of ``lna_top``, where
+each of 120 seeds is trimmed on its own, is the check of the die's
+current, and it holds every seed (lna_top datasheet, Section 5).
+
+With the reference NMOS at 2/1 um, IOUT's spread at ss, -40 C, code 10 was
+3.88 % and I_D1's 5.69 % (the functions of ``python -m nargen.study.trim
+mismatch`` at that point, on the earlier design). With 5.69 % the span
+rule of Section 4 needs 2.173 at every point, and from the ratio of the
+log spans at ff, 125 C and ss, -40 C the steps at ss, -40 C would have had
+to be about 9.7 %, over the 9.5 % that the sizing allows (an estimate, not
+a run). MN1, MN2 and MN3 at 4/2 um, four times the area at the same W/L,
+gave 2.37 % there, and the PMOS pair at 10/2 um as well gave 2.13 % (the
+same functions on each variant, seeds 1 to 40), so only the NMOS were
+changed. At tt, 27 C the reference with its NMOS at 2/1 um gave 5.10 % at
+code 8.
 
 
 4. Trim range and centring
@@ -216,21 +278,21 @@ is given in the table below.
    * - Term
      - Factor
    * - spread at code 10 over nine points
-     - 1.343
+     - 1.379
    * - replica allowance (ratio range 23.19 to 24.22)
      - 1.045
    * - mismatch, (1 + 3 x 5.0 %) / (1 - 3 x 5.0 %)
      - 1.353
    * - widened spread
-     - 1.899
+     - 1.950
    * - span needed (x 1.1)
-     - 2.089
+     - 2.145
 
 A span alone does not place the target inside it. At each of the nine
 points, code 0 must lie at least 3 sigma below the target current of that
 point and code 15 at least 3 sigma above it, so that a die whose MB sits
 3 sigma off can still be trimmed. The segments were sized with ``python -m
-nargen.study.trim size`` for equal steps of 9.2 % at ss, -40 C, where the
+nargen.study.trim size`` for equal steps of 9.35 % at ss, -40 C, where the
 steps are largest, and R0 was then moved until the margins at the two ends
 were equal. The span, steps and centring at each point are given in the
 table below, from the report of Section 2.
@@ -244,58 +306,63 @@ table below, from the report of Section 2.
      - Code
      - Code 0, code 15 against target
    * - tt, -40 C
-     - 3.548
-     - 8.76 to 8.87 %
+     - 3.712
+     - 9.12 to 9.18 %
      - 9
-     - -51.7 %, +71.4 %
+     - -54.6 %, +68.4 %
    * - tt, 27 C
-     - 2.887
-     - 6.37 to 8.07 %
+     - 3.037
+     - 6.69 to 8.44 %
      - 8
-     - -44.2 %, +61.0 %
+     - -46.5 %, +62.4 %
    * - tt, 125 C
-     - 2.155
-     - 3.61 to 6.75 %
+     - 2.256
+     - 3.74 to 7.15 %
      - 7
-     - -33.4 %, +43.6 %
+     - -34.9 %, +46.9 %
    * - ss, -40 C
-     - 3.698
-     - 9.08 to 9.15 %
-     - 10
-     - -59.3 %, +50.5 %
+     - 3.842
+     - 9.38 to 9.41 %
+     - 11
+     - -61.4 %, +48.3 %
    * - ss, 27 C
-     - 2.968
-     - 6.52 to 8.27 %
+     - 3.108
+     - 6.81 to 8.60 %
      - 10
-     - -52.6 %, +40.6 %
+     - -54.2 %, +42.3 %
    * - ss, 125 C
-     - 2.191
-     - 3.69 to 6.89 %
-     - 10
-     - -43.2 %, +24.4 %
+     - 2.288
+     - 3.79 to 7.27 %
+     - 9
+     - -44.1 %, +27.9 %
    * - ff, -40 C
-     - 3.348
-     - 8.31 to 8.52 %
+     - 3.510
+     - 8.67 to 8.84 %
      - 7
-     - -42.9 %, +91.2 %
+     - -46.8 %, +86.8 %
    * - ff, 27 C
-     - 2.761
-     - 6.08 to 7.79 %
+     - 2.905
+     - 6.41 to 8.16 %
      - 6
-     - -34.4 %, +81.2 %
+     - -37.6 %, +81.4 %
    * - ff, 125 C
-     - 2.091
-     - 3.49 to 6.51 %
+     - 2.191
+     - 3.66 to 6.90 %
      - 4
-     - -21.4 %, +64.4 %
+     - -23.6 %, +67.3 %
 
-Every span is above 2.089, every step lies between 1 % and 9.5 %, and the
-least margin beyond 3 sigma (15.0 %), as a log ratio, is 7.8 % under
-code 0 at ff, 125 C and 7.9 % over code 15 at ss, 125 C. ``tests/test_trim_sizing.py``
-runs the same sweep in ``make test`` and holds the span, the steps and the
-centring, with a case just past the centring limit. With R_T of rppd only,
-the span needed is 3.817 and no point reaches it, so that form could not
-be trimmed.
+Every span is above 2.145, every step lies between 1 % and 9.5 %, and the
+least margin beyond 3 sigma (15.0 %), as a log ratio, is 10.7 % under
+code 0 at ff, 125 C and 10.6 % over code 15 at ss, 125 C.
+``tests/test_trim_sizing.py`` runs the same sweep in ``make test`` and
+holds the span, the steps and the centring, with a case just past the
+centring limit. With R_T of rppd only, the span needed is 3.964 and no
+point reaches it, so that form could not be trimmed.
+
+The code of each point here is the one nearest that point's target, from
+the schematic of ``lna_bias`` alone. The calibration of ``lna_top`` picks
+its code on I(VDDA) and gives the same code at each point except ss,
+125 C, where it picks 10 (lna_top datasheet, Section 5).
 
 
 5. Supply sensitivity
@@ -313,62 +380,65 @@ the table below for codes 0, 10 and 15.
      - Code 10
      - Code 15
    * - tt, -40 C
-     - -6.56 / +6.25
-     - -9.35 / +9.00
-     - -12.05 / +12.08
+     - -6.02 / +5.70
+     - -8.82 / +8.41
+     - -11.52 / +11.44
    * - tt, 27 C
-     - -6.39 / +6.08
-     - -9.42 / +9.18
-     - -11.74 / +11.88
+     - -5.87 / +5.55
+     - -8.95 / +8.65
+     - -11.35 / +11.38
    * - tt, 125 C
-     - -6.47 / +6.19
-     - -9.65 / +9.57
-     - -11.43 / +11.70
+     - -6.02 / +5.72
+     - -9.31 / +9.17
+     - -11.26 / +11.47
    * - ss, -40 C
-     - -7.27 / +6.94
-     - -10.45 / +10.12
-     - -13.47 / +13.69
+     - -6.64 / +6.29
+     - -9.81 / +9.41
+     - -12.82 / +12.87
    * - ss, 27 C
-     - -7.02 / +6.69
-     - -10.39 / +10.19
-     - -12.93 / +13.23
+     - -6.42 / +6.08
+     - -9.85 / +9.58
+     - -12.47 / +12.64
    * - ss, 125 C
-     - -7.01 / +6.72
-     - -10.45 / +10.44
-     - -12.34 / +12.75
+     - -6.50 / +6.19
+     - -10.08 / +9.99
+     - -12.14 / +12.47
    * - ff, -40 C
-     - -5.95 / +5.65
-     - -8.32 / +7.95
-     - -10.61 / +10.48
+     - -5.49 / +5.19
+     - -7.85 / +7.45
+     - -10.15 / +9.93
    * - ff, 27 C
-     - -5.84 / +5.55
-     - -8.49 / +8.21
-     - -10.54 / +10.52
+     - -5.39 / +5.09
+     - -8.07 / +7.75
+     - -10.16 / +10.07
    * - ff, 125 C
-     - -6.01 / +5.72
-     - -8.87 / +8.73
-     - -10.50 / +10.63
+     - -5.60 / +5.31
+     - -8.55 / +8.36
+     - -10.32 / +10.38
 
 The change grows with the code because the triode NMOS, whose gate sits on
 VDDB, carries a larger share of R_T as the segments are shorted. At code 0,
-where the rppd string carries most of R_T, the change is 6.4 % at tt, 27 C,
-and it rises to 11.7 % at code 15. A 5 % move of VDDB therefore moves I_D1
-by 6 to 13 %, more than the drain_current row's window of 5 %, and a die
+where the rppd string carries most of R_T, the change is 5.9 % at tt, 27 C,
+and it rises to 11.4 % at code 15. A 5 % move of VDDB therefore moves I_D1
+by 5 to 13 %, more than the drain_current row's window of 5 %, and a die
 must be trimmed at the supply it runs at.
 
-Three changes were simulated on the schematic and not kept:
+Three changes were simulated on the schematic for this and not kept:
 
 - The core and mirror devices at L = 2 um: ``python -m nargen.study.trim
-  supply`` on that variant gave 8.70 % at code 10, tt, 27 C against 9.44 %,
-  but ``python -m nargen.study.trim held`` showed the held-code drift over
-  temperature doubled to about 10 % at ff, so the longer devices were
-  dropped.
+  supply`` on that variant gave 8.70 % at code 10, tt, 27 C against 9.44 %
+  with every device at L = 1 um, but ``python -m nargen.study.trim held``
+  showed the held-code drift over temperature doubled to about 10 % at ff,
+  so the longer devices were dropped. The reference NMOS alone were later
+  made 4/2 um for their mismatch (Section 3), which gives the 8.95 % of the
+  table above and the held-code drift of Section 9.
 - The triode gate on n1, the gate node of MN1: the operating point found a
   second state near 3.5 uA, which the start-up circuit does not leave.
 - The triode gate on a diode fed from the reference: the same low-current
   state appeared.
 
-The sensitivity is therefore unchanged, and design review R16 records it.
+The sensitivity is therefore unchanged in kind, and design review R16
+records it.
 
 
 6. Start-up
@@ -403,19 +473,19 @@ below.
      - Point
    * - calibration (dac.step_min_pct)
      - at least 1 %
-     - 3.486 %
+     - 3.661 %
      - ff, 125 C
    * - calibration_resolution (dac.step_max_pct)
      - at most 10 %
-     - 9.150 %
+     - 9.406 %
      - ss, -40 C
    * - startup (startup.settle_us)
      - at most 20 us
-     - 0.985 us
+     - 0.989 us
      - ss, -40 C
    * - startup_off (startup.branch_pct)
      - at most 1 %
-     - 0.672 %
+     - 0.718 %
      - ss, -40 C
 
 With TRIM2 tied to VSS inside the decoder (the planted fault
@@ -430,7 +500,7 @@ The parts are placed in one row: the trim string, the NMOS devices and the
 decoder's NMOS inside a ptap ring, the decap, the PMOS devices inside an
 ntap ring and its n-well, and ``bias_mirror`` with its own rings. Every net
 runs on one Metal3 track in a channel above the row and reaches its parts
-through Metal4 columns. The cell is 837.9 um by 60.9 um (51024 um2, figure
+through Metal4 columns. The cell is 851.9 um by 60.9 um (51876 um2, figure
 ``lna_bias.area_um2``). The row is long because the 8 um wide trim segments
 and the 20 um long start-up PMOS sit side by side, and a second row would
 roughly halve it.
@@ -450,50 +520,54 @@ given in the table below as a share of 166.7 uA, from that run.
    :header-rows: 1
 
    * - Temperature
-     - tt, code 7
-     - ss, code 9
+     - tt, code 8
+     - ss, code 10
      - ff, code 6
    * - -40 C
-     - -9.83
-     - -7.68
-     - -4.40
+     - -5.66
+     - -2.04
+     - -9.23
    * - -10 C
-     - -6.68
-     - -5.44
-     - -0.85
+     - -1.74
+     - +0.90
+     - -4.78
    * - 27 C
-     - -3.19
-     - -3.28
-     - +3.26
+     - +2.43
+     - +3.57
+     - +0.35
    * - 65 C
-     - -0.36
-     - -1.93
-     - +6.83
+     - +5.63
+     - +5.08
+     - +4.82
    * - 95 C
-     - +1.23
-     - -1.52
-     - +9.03
+     - +7.32
+     - +5.41
+     - +7.65
    * - 125 C
-     - +2.27
-     - -1.62
-     - +10.71
+     - +8.32
+     - +5.09
+     - +9.86
 
 The triode NMOS in R_T holds the drift far under the 35 % rise that the
 plan's rough reference would give, but the drift depends on the code. The
-current rises with temperature at the low code of a fast die by 7.2 % from
-27 C to 125 C, and falls by 6.9 % from 27 C to -40 C at tt. With the
+current rises with temperature at the low code of a fast die by 9.5 % from
+27 C to 125 C, and falls by 9.5 % from 27 C to -40 C at ff. With the
 offset of the 27 C code from 166.7 uA added, a held code leaves the
-drain_current row's window of 5 % about the target at ff above 35 C (up to
-+10.71 % at 125 C), at tt below 20 C (-9.83 % at -40 C) and
-at ss below 5 C (-7.68 % at -40 C).
+drain_current row's window of 5 % about the target at ff below -10 C and
+above 65 C (from -9.23 % at -40 C to +9.86 % at 125 C), at tt below -25 C
+and above 50 C, and at ss above 50 C. Before the reference NMOS were made
+4/2 um and the segments sized again (Section 3), the held code left the
+window at ff above 35 C, at tt below 20 C and at ss below 5 C (the same
+command on the earlier design); the change moves both the drift and the
+offset of the 27 C code.
 
 A code found at 27 C may already be up to half a step off the target, so a
 die is only sure to stay in the window while it drifts by less than 5 % less
-half the largest step at 27 C. That margin is 0.86 % at ss, 0.96 % at tt and
-1.11 % at ff. Of the swept points, the held current stays within it only
-from 20 C to 35 C at each of the three corners, so a die trimmed at 27 C is
-sure to stay in the window only over that range, to the spacing of this
-schematic run.
+half the largest step at 27 C. That margin is 0.70 % at ss, 0.78 % at tt and
+0.92 % at ff. Of the swept points, the held current stays within it from
+20 C to 35 C at ss and tt and from 20 C to 27 C at ff, so a die trimmed at
+27 C is sure to stay in the window only over that range, to the spacing of
+this schematic run.
 
 These figures are of ``lna_bias`` alone, on the schematic, for a die
 without mismatch. The temperature drift of the copy from MB into M1 and of

@@ -70,7 +70,7 @@ listed in the table below.
        * ``[[fault]]`` entries for ``spec:s11`` and ``spec:s21``
      - Covered on the schematic. Under the fault the trim runs out at code
        15 at the nine points, S11 rises to -3.2 dB and the ``spec:s11``
-       entry is caught. S21 falls only to 12.26 dB at ss, 125 C, so the
+       entry is caught. S21 falls only to 12.36 dB at ss, 125 C, so the
        ``spec:s21`` entry stays uncaught, a listed miss in the pending row
        ``lna:faults:m1_half_width_s21``.
    * - R3
@@ -326,7 +326,7 @@ findings are listed in the table below.
        cascode is 50.0 ohm at tt, 27 C; it lies from 46.8 to 51.6 ohm at
        the nine points (``python -m nargen.sizing.match zin``). On the
        schematic of ``lna_top`` the row ``s11`` is met at the nine points
-       after trim, worst -11.98 dB at ff, 125 C (``signoff run
+       after trim, worst -11.94 dB at ff, 125 C (``signoff run
        signoff/lna.toml``, item ``s11/schematic``). Open: the row after
        extraction, which waits for the layout.
    * - R11
@@ -340,7 +340,7 @@ findings are listed in the table below.
        with every capacitance at the gate node, and S11 is -12.4 dB or
        better over the band at the nine points with a stand-in output load
        (``python -m nargen.sizing.match s11``). With the real output
-       network of ``lna_top`` and its bias, S11 is -11.98 dB or better at
+       network of ``lna_top`` and its bias, S11 is -11.94 dB or better at
        the nine points (item ``s11/schematic``). Open: the row after
        extraction, which waits for the layout.
    * - R12
@@ -355,7 +355,7 @@ findings are listed in the table below.
        (``python -m nargen.study.replica``). The trim was sized again and
        centred, and ``tests/test_trim_sizing.py`` holds code 0 at least
        3 sigma below and code 15 at least 3 sigma above the target at the
-       nine points (least margins 7.8 and 7.9 % beyond those windows),
+       nine points (least margins 10.7 and 10.6 % beyond those windows),
        with the rule's cases just past each limit in
        ``tests/test_study.py``.
    * - R13
@@ -364,15 +364,18 @@ findings are listed in the table below.
      - medium
      - The measured sigma replaces the assumed one in the trim sizing.
      - Monte Carlo of the replica; trim sizing test.
-     - Partly fixed. Over 40 seeds at tt, 27 C the replica, M1 and M2 give
-       3.95 % 1-sigma and ``lna_bias`` 3.01 % at code 10, 4.97 % together
-       (``python -m nargen.study.replica``, ``python -m nargen.study.trim
-       mismatch``), and the trim sizing takes 5.0 %. At code 8, the code
-       chosen at tt, 27 C, ``lna_bias`` gives 3.22 % and the two 5.10 %,
-       with which the span at ff, 125 C is 0.5 % under the sizing rule
-       (lna_bias datasheet, Section 3). Open: pending row
-       ``nargen:study:trim_sigma``. The ``lna_top`` row
-       ``drain_current_mismatch`` holds every seed after its own trim.
+     - Fixed. ``python -m nargen.study.trim mismatch`` measures the
+       replica, M1 and M2 and ``lna_bias`` over 40 seeds at each of the
+       nine points and adds them at the code chosen there. With the
+       reference NMOS at 2/1 um the cold points reached 5.69 % (ss, -40 C),
+       more than the steps could span, so MN1, MN2 and MN3 were made 4/2 um;
+       the greatest is then 4.95 % at ff, -40 C, and the trim sizing takes
+       5.0 %, with segments sized again for steps of 9.35 % at ss, -40 C
+       (lna_bias datasheet, Sections 3 and 4). ``tests/test_study.py``
+       holds the quadrature sum, the pick of the greatest in both orders,
+       a missing point and the cover of 5.0 % just inside and just past.
+       The ``lna_top`` row ``drain_current_mismatch`` holds every one of
+       120 seeds after its own trim, 3.835 to 4.164 mA.
    * - R14
      - One CI run calibrates ``lna_top`` about 183 times, 55 CPU-minutes
        with a reset for each code.
@@ -399,7 +402,7 @@ findings are listed in the table below.
        taken out at the circuit temperature, and ``tests/test_benches.py``
        holds it within 0.01 % of |R_s + jX|^2 / (R_s R_B) x T / T_0 for a
        shunt R_B at 27 and 125 C and at both band edges. R_B is 10 kohm in
-       ``lna_top``, and NF on the schematic is at most 2.43 dB at the nine
+       ``lna_top``, and NF on the schematic is at most 2.42 dB at the nine
        points (ss, 125 C, ``signoff run signoff/lna.toml``).
    * - R16
      - The reference lost 9.4 % of its current for VDDB 1.20 to 1.14 V at a
@@ -409,11 +412,13 @@ findings are listed in the table below.
      - Held-code sweep of ``lna_top``; crossings at 1.14 V.
      - Partly covered. The held-code change of IOUT for VDDB of 1.14 and
        1.26 V is measured at the nine points (``python -m nargen.study.trim
-       supply``, lna_bias datasheet). Longer core devices and a triode
-       gate fed from the reference were tried and not kept (same
-       datasheet). On ``lna_top`` with the 27 C code held, I(VDDA) moves
-       0.55 to 0.67 % for each 10 mV of VDDB, and stays in its window only
-       for VDDB within -20 to +20 mV of 1.2 V over the three corners
+       supply``, lna_bias datasheet): 8.95 % at code 10, tt, 27 C, for
+       1.14 V. Longer core and mirror devices and a triode gate fed from
+       the reference were tried and not kept for this (same datasheet);
+       the reference NMOS were later lengthened to 4/2 um for mismatch
+       (R13). On ``lna_top`` with the 27 C code held, I(VDDA) moves 1.0 to
+       1.6 % for each 10 mV of VDDB, and stays in its window only for VDDB
+       within -20 to +30 mV of 1.2 V over the three corners
        (``python -m nargen.study.held``, lna_top datasheet, Section 7).
        The re-trim rule therefore names the supply as well as the
        temperature. Open: the crossings at 1.14 V, pending row

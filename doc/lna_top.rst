@@ -154,30 +154,30 @@ results are given in the table below, with S21 at 5.5 GHz.
    * - 10/3/126/3
      - 2.175
      - 14.9
-     - 14.11, 20.46
-     - 15.36
-     - 13.38
-     - 12.105, 15.38
+     - 14.11, 20.48
+     - 15.31
+     - 13.43
+     - 12.105, 15.395
    * - 12/3/130/3 (placed)
      - 2.229
      - 17.4
      - 13.40, 19.70
-     - 15.81
-     - 13.89
-     - 11.295, 13.71
+     - 15.76
+     - 13.94
+     - 11.3, 13.73
    * - 12/3/140/3
      - 2.410
      - 17.8
-     - 12.11, 16.89
-     - 16.13
-     - 14.35
+     - 12.11, 16.91
+     - 16.08
+     - 14.40
      - no tap
    * - 14/3/150/3
      - 2.573
      - 20.5
-     - 10.63, 12.82
-     - 16.60
-     - 14.91
+     - 10.63, 12.85
+     - 16.55
+     - 14.95
      - no tap
 
 The two larger coils give more gain, but with 50 fF more at the drain no
@@ -199,29 +199,30 @@ as listed in the table below.
      - Where
      - S21 at 5.5 GHz (dB)
    * - none
-     - 13.31, 20.03
+     - 13.31, 20.04
      - 1.0010
      - 1.0 GHz, ff, -40 C
-     - 14.14 to 17.08
+     - 14.09 to 17.13
    * - R_SHUNT only
      - 13.40, 19.70
      - 1.0066
      - 20.0 GHz, ss, -40 C
-     - 14.12 to 16.98
+     - 14.07 to 16.96
    * - R_TAP only
      - 13.40, 19.70
      - 1.0035
      - 1.0 GHz, ff, -40 C
-     - 13.99 to 16.88
+     - 14.02 to 16.77
    * - both (design)
      - 13.40, 19.70
      - 1.0482
      - 1.0 GHz, ss, 125 C
-     - 13.89 to 16.78
+     - 13.93 to 16.67
 
 With the kit's cap_cmim and no damping resistor, mu falls to 1.0010, close
 to the 1.0013 that a stand-in with lossless output capacitors gave. The two
-resistors raise it to 1.048 for 0.25 to 0.30 dB of gain.
+resistors raise it to 1.048 for 0.16 and 0.46 dB of gain at the low and high
+ends of the S21 range.
 
 
 3. Calibration
@@ -306,6 +307,8 @@ cut inside the window, because a cut step leaves spurs of the tones in
 the IM3 bins. The tones lie 100 MHz apart to keep the window short, and a
 spacing of 10 MHz read 0.24 dB lower at tt, 27 C. At -30 dBm a tone the
 intercept already reads 1.4 dB lower, so the level is kept at -35 dBm.
+These two figures were read on the design before the reference NMOS of
+``lna_bias`` were lengthened (design review R13), and were not read again.
 
 Two figures are compared with hand calculations in ``tests/test_benches.py``.
 A 50 ohm source into a shunt R_B of 500 ohm, with a noiseless gain behind
@@ -320,8 +323,10 @@ into a notch puts the worse product on either side.
 ``tests/test_iip3.py`` compares the iip3 bench on ``lna_top`` at tt, 27 C
 with a second computation. Single tones at 5.5 GHz of -40, -30 and -25 dBm
 give the complex gain G(E) = g0 + g1 E^2 + g2 E^4 against the source
-amplitude E, and E_IIP3^2 = |g0 / g1|. The fit gives -6.35 dBm against the
-bench's -6.81 dBm, and the test holds them within 1.5 dB. The gain g0
+amplitude E, and E_IIP3^2 = |g0 / g1|. The fit gives -6.30 dBm against the
+bench's -6.75 dBm (the test's two runs, printed once by a script outside
+the repository that calls the test's functions), and the test holds them
+within 1.5 dB. The gain g0
 agrees with the bench's ``gain_db`` within 0.1 dB, which holds the power
 reference of both.
 
@@ -350,94 +355,94 @@ given in the table below, from that run.
      - I(VDDA) + I(VDDB) (mA)
    * - tt, -40 C
      - 9
-     - 4.125
-     - 38.9
-     - -12.90
-     - 16.78
+     - 3.986
+     - 38.6
+     - -12.80
+     - 16.67
      - 1.0526
-     - 1.21
-     - -4.61
-     - 4.664
+     - 1.22
+     - -4.60
+     - 4.503
    * - tt, 27 C
      - 8
-     - 4.034
-     - 39.0
-     - -12.76
-     - 15.81
+     - 3.977
+     - 38.9
+     - -12.71
+     - 15.76
      - 1.0524
-     - 1.64
+     - 1.65
      - -5.24
-     - 4.559
+     - 4.493
    * - tt, 125 C
      - 7
-     - 4.012
+     - 4.021
      - 38.9
-     - -12.49
+     - -12.50
      - 14.14
      - 1.0519
      - 2.38
      - -6.08
-     - 4.530
+     - 4.538
    * - ss, -40 C
-     - 10
-     - 3.871
-     - 39.9
-     - -13.38
-     - 16.46
+     - 11
+     - 4.108
+     - 40.4
+     - -13.58
+     - 16.63
      - 1.0488
-     - 1.24
-     - -6.23
-     - 4.383
+     - 1.22
+     - -6.22
+     - 4.651
    * - ss, 27 C
      - 10
-     - 3.990
-     - 40.2
-     - -13.39
-     - 15.60
+     - 3.981
+     - 40.1
+     - -13.38
+     - 15.59
      - 1.0487
      - 1.67
      - -6.46
-     - 4.519
+     - 4.506
    * - ss, 125 C
      - 10
-     - 3.993
-     - 39.6
-     - -13.06
-     - 13.89
+     - 4.060
+     - 39.7
+     - -13.11
+     - 13.94
      - 1.0482
-     - 2.43
+     - 2.42
      - -6.59
-     - 4.520
+     - 4.594
    * - ff, -40 C
      - 7
-     - 4.048
-     - 36.7
-     - -12.06
-     - 16.40
+     - 3.865
+     - 36.4
+     - -12.00
+     - 16.25
      - 1.0576
-     - 1.21
-     - -3.19
-     - 4.566
+     - 1.22
+     - -3.18
+     - 4.356
    * - ff, 27 C
      - 6
-     - 4.059
-     - 37.1
-     - -12.32
-     - 15.59
+     - 3.951
+     - 36.9
+     - -12.25
+     - 15.50
      - 1.0573
-     - 1.63
-     - -3.65
-     - 4.576
+     - 1.64
+     - -3.64
+     - 4.453
    * - ff, 125 C
      - 4
-     - 3.989
-     - 37.1
-     - -11.98
-     - 13.98
+     - 3.936
+     - 37.0
+     - -11.94
+     - 13.93
      - 1.0567
-     - 2.35
-     - -4.27
-     - 4.487
+     - 2.36
+     - -4.26
+     - 4.426
 
 Every binding row is met at every point. The limits and the worst figures are
 given in the table below.
@@ -451,39 +456,39 @@ given in the table below.
      - Point
    * - s11
      - at most -10 dB
-     - -11.98 dB
+     - -11.94 dB
      - ff, 125 C
    * - s21
      - at least 12 dB
-     - 13.89 dB
-     - ss, 125 C
+     - 13.93 dB
+     - ff, 125 C
    * - stability
      - at least 1
      - 1.048
      - ss, 125 C
    * - nf
      - at most 3.5 dB
-     - 2.43 dB
+     - 2.42 dB
      - ss, 125 C
    * - supply_current
      - at most 6 mA
-     - 4.66 mA
-     - tt, -40 C
+     - 4.65 mA
+     - ss, -40 C
    * - drain_current
      - 3.8 to 4.2 mA
-     - 3.871 and 4.125 mA
-     - ss, -40 C and tt, -40 C
+     - 3.865 and 4.108 mA
+     - ff, -40 C and ss, -40 C
    * - drain_current_mismatch
      - 3.8 to 4.2 mA, each of 40 seeds
-     - 3.853 and 4.157 mA
+     - 3.835 and 4.164 mA
      - over 120 trimmed seeds at tt, -40, 27 and 125 C
    * - s22 (stretch)
      - at most -8 dB
-     - -3.19 dB, unmet
+     - -3.18 dB, unmet
      - ff, -40 C
    * - iip3 (stretch)
      - at least -10 dBm
-     - -8.63 dBm
+     - -8.48 dBm
      - ff, 27 C
 
 The stretch row iip3 is given in the table below, from ``signoff sim
@@ -498,26 +503,26 @@ other benches do.
      - 27 C
      - 125 C
    * - tt
-     - -6.99
-     - -6.81
-     - -6.56
+     - -6.83
+     - -6.75
+     - -6.57
    * - ss
-     - -5.30
-     - -5.20
-     - -4.83
+     - -5.52
+     - -5.19
+     - -4.89
    * - ff
-     - -8.58
-     - -8.63
-     - -8.47
+     - -8.32
+     - -8.48
+     - -8.39
 
-The least intercept is -8.63 dBm at ff, 27 C, against at least -10 dBm.
+The least intercept is -8.48 dBm at ff, 27 C, against at least -10 dBm.
 One run takes 27 to 39 s of one core.
 
 Re(Z_in) at 5.5 GHz is read at RFIN, through C_IN and L_G with the
-capacitance of their ends, and lies from 36.7 to 40.2 ohm. The 50.0 ohm of
+capacitance of their ends, and lies from 36.4 to 40.4 ohm. The 50.0 ohm of
 the input sizing is that of the cascode at M1's gate with L_S alone. The
 least mu lies at 1 GHz, the low end of the sweep, at every point. The code
-falls from 10 at ss to 4 at ff, 125 C, and the least step is at the ff,
+falls from 11 at ss, -40 C to 4 at ff, 125 C, and the least step is at the ff,
 125 C end of the trim (lna_bias datasheet, Section 4).
 
 The stretch row s22 is unmet. The tap is matched at 5.55 GHz at tt, 27 C,
@@ -529,8 +534,8 @@ of its own (a 28-point band sweep and a 96-point wide sweep) and gives the
 same worst figures. It then adds the capacitance that the layout is
 expected to add (50 fF at the drain, 35.6 fF on RFIN and 3.5 fF on RFOUT
 for the Metal5 plates of C_IN and C_O1) and tunes the tap again (C_O1
-11.295 um, C_O2 13.735 um), which gives S11 of -11.55 dB, S21 of 14.09 dB,
-mu of 1.047 and NF of 2.42 dB at the worst points. The layout will set the
+11.3 um, C_O2 13.755 um), which gives S11 of -11.52 dB, S21 of 14.04 dB,
+mu of 1.047 and NF of 2.41 dB at the worst points. The layout will set the
 tap from its own extraction.
 
 
@@ -551,7 +556,7 @@ table below with its result in that run.
    * - ``m1_half_width_s11``
      - M1 at 24 fingers, M2 and MB as drawn
      - ``spec:s11``
-     - caught, S11 -3.16 to -3.61 dB
+     - caught, S11 -3.17 to -3.60 dB
    * - ``m1_half_width_s21``
      - the same patch
      - ``spec:s21``
@@ -559,15 +564,15 @@ table below with its result in that run.
    * - ``mirror_ratio``
      - eight output units in ``bias_mirror`` in place of four
      - ``spec:drain_current``
-     - caught, I(VDDA) up to 6.04 mA, 6 of 9 points outside
+     - caught, I(VDDA) up to 5.88 mA, 6 of 9 points outside
 
 With M1 at half width the ratio to MB falls to 12, so the trim runs out at
-code 15 at every point and M1 carries 2.6 to 4.0 mA. S21 stays above the row's 12 dB,
+code 15 at every point and M1 carries 2.6 to 3.9 mA. S21 stays above the row's 12 dB,
 so ``spec:s21`` can't catch the fault, and the gain of the design is not
 lowered to catch it. The ``m1_half_width_s21`` entry also cannot run until
 ``spec:s21`` passes, which waits for the layout. With the mirror at 1:2
-the trim reaches code 0 at seven points and still leaves I(VDDA) above
-4.2 mA at six of them. The figures under each fault at the nine points
+the trim reaches code 0 at six points and still leaves I(VDDA) above
+4.2 mA at each of them. The figures under each fault at the nine points
 are given in the table below. Those of M1 at half width come from
 ``signoff sim signoff/lna.toml sp --schematic`` on a copy with the patch
 applied and its schematic netlists written again, those of the mirror from the fault's own
@@ -583,59 +588,59 @@ run in ``signoff run``.
      - Mirror 1:2, code
      - I(VDDA) (mA)
    * - tt, -40 C
-     - 3.540
-     - -3.56
-     - 16.84
-     - 0
-     - 3.868
-   * - tt, 27 C
-     - 3.326
-     - -3.41
-     - 15.56
-     - 0
-     - 4.419
-   * - tt, 125 C
-     - 2.971
-     - -3.21
-     - 13.26
-     - 0
-     - 5.193
-   * - ss, -40 C
-     - 3.100
-     - -3.50
-     - 16.03
-     - 2
-     - 3.857
-   * - ss, 27 C
-     - 2.898
-     - -3.35
-     - 14.67
+     - 3.481
+     - -3.55
+     - 16.78
      - 1
-     - 4.059
+     - 3.962
+   * - tt, 27 C
+     - 3.352
+     - -3.42
+     - 15.59
+     - 0
+     - 4.245
+   * - tt, 125 C
+     - 3.037
+     - -3.22
+     - 13.34
+     - 0
+     - 5.082
+   * - ss, -40 C
+     - 3.055
+     - -3.49
+     - 15.98
+     - 3
+     - 4.012
+   * - ss, 27 C
+     - 2.931
+     - -3.36
+     - 14.71
+     - 1
+     - 3.940
    * - ss, 125 C
-     - 2.578
-     - -3.16
-     - 12.26
+     - 2.646
+     - -3.17
+     - 12.36
      - 0
-     - 4.454
+     - 4.387
    * - ff, -40 C
-     - 3.953
-     - -3.61
-     - 17.00
+     - 3.866
+     - -3.60
+     - 16.92
      - 0
-     - 4.563
+     - 4.267
    * - ff, 27 C
-     - 3.731
+     - 3.737
      - -3.45
      - 15.85
      - 0
-     - 5.168
+     - 4.932
    * - ff, 125 C
-     - 3.367
-     - -3.24
-     - 13.73
+     - 3.424
+     - -3.25
+     - 13.79
      - 0
-     - 6.040
+     - 5.878
 
 
 7. Held code and the re-trim rule
@@ -660,33 +665,33 @@ sweep is given in the table below, from that run.
      - VDDA 1.14 V
      - VDDA 1.26 V
    * - tt, 8
-     - 4.034
-     - 3.806
-     - 4.211
-     - 3.700
-     - 4.356
-     - 4.025
-     - 4.047
-   * - ss, 10
+     - 3.977
+     - 3.666
+     - 4.234
+     - 3.666
+     - 4.274
+     - 3.968
      - 3.990
-     - 3.871
-     - 3.993
-     - 3.586
-     - 4.386
-     - 3.985
-     - 3.997
+   * - ss, 10
+     - 3.981
+     - 3.770
+     - 4.060
+     - 3.599
+     - 4.353
+     - 3.976
+     - 3.988
    * - ff, 6
-     - 4.059
-     - 3.750
-     - 4.406
-     - 3.786
-     - 4.319
-     - 4.037
-     - 4.092
+     - 3.951
+     - 3.569
+     - 4.376
+     - 3.703
+     - 4.187
+     - 3.929
+     - 3.985
 
-I(VDDA) follows VDDB by about 0.55 to 0.67 % for each 10 mV, because
-the reference of ``lna_bias`` runs from VDDB (lna_bias datasheet,
-Section 5), while VDDA alone moves it by less than 1 % over the whole
+I(VDDA) follows VDDB by 1.0 to 1.6 % (40 to 63 uA) for each 10 mV,
+because the reference of ``lna_bias`` runs from VDDB (lna_bias datasheet,
+Section 5), while VDDA alone moves it by at most 1.4 % over the whole
 sweep. The changes that a die trimmed at 27 C and 1.2 V tolerates before
 I(VDDA) leaves 3.8 to 4.2 mA are given in the table below, to the step of
 each sweep.
@@ -700,35 +705,42 @@ each sweep.
      - ff
      - All corners
    * - temperature
-     - -40 to 110 C
-     - -40 to 125 C
-     - -25 to 50 C
-     - -25 to 50 C
+     - -10 to 95 C
+     - -25 to 125 C
+     - 5 to 65 C
+     - 5 to 65 C
    * - VDDA
      - 1.14 to 1.26 V
      - 1.14 to 1.26 V
      - 1.14 to 1.26 V
      - 1.14 to 1.26 V
    * - VDDB
-     - 1.16 to 1.23 V
+     - 1.17 to 1.24 V
      - 1.18 to 1.23 V
-     - 1.15 to 1.23 V
+     - 1.17 to 1.26 V
      - 1.18 to 1.23 V
    * - VDDA and VDDB together
-     - 1.16 to 1.22 V
+     - 1.17 to 1.24 V
      - 1.18 to 1.23 V
-     - 1.15 to 1.22 V
-     - 1.18 to 1.22 V
+     - 1.17 to 1.25 V
+     - 1.18 to 1.23 V
 
 A die is therefore re-trimmed on I(VDDA) at its operating temperature and
 supply. A die trimmed at 27 C and 1.2 V holds the drain_current row only
-from -25 C to 50 C and for VDDB within -20 to +20 mV of the trim supply.
+from 5 C to 65 C and for VDDB within -20 to +30 mV of the trim supply.
 These figures are for the schematic without mismatch, and for a die whose
-27 C current lies where the trim put it at that corner (4.034, 3.990 and
-4.059 mA). A die up to half a step off 4.0 mA at 27 C has less margin.
+27 C current lies where the trim put it at that corner (3.977, 3.981 and
+3.951 mA). A die up to half a step off 4.0 mA at 27 C has less margin.
 For that die the same run gives 20 C to 35 C over the three corners, and
 less than the 10 mV step of VDDB.
 Temperature and supply were not moved together.
+
+The held range over temperature is narrower at the cold end than before
+the reference's NMOS were lengthened from 2/1 um to 4/2 um (-25 C to 50 C
+over the three corners, from the same command on the earlier design): the
+longer devices cut the mismatch of IOUT (lna_bias datasheet, Section 3)
+and move its temperature drift at a held code. The re-trim rule above does
+not depend on that drift.
 
 
 8. Views and plots
@@ -744,8 +756,8 @@ command, the point and the code.
 ``python -m nargen.study.views plots`` writes the figure below. It shows
 S11, S21, S22 and NF from 1 to 10 GHz at tt, 27 C and at the two worst
 points, with the band shaded. The first worst point is the one of least
-S21 at 5.5 GHz (ss, 125 C), and the second the one of largest S11 in the
-band among the other eight (ff, 125 C). The same command prints the
+S21 at 5.5 GHz (ff, 125 C, 13.93 dB), and the second the one of largest
+S11 in the band among the other eight (ff, -40 C, -12.00 dB). The same command prints the
 figures of every row at the nine points, which equal those of Section 5
 to the digits given there.
 
@@ -767,5 +779,6 @@ The items below are open and held on the pending list of the sign-off.
 - The layout of ``lna_top``, with its DRC, LVS and extraction, and every
   row on the extracted netlist. Each row is met on the schematic only.
 - The stretch row area, and s22, which is unmet (Section 5).
-- The trim was sized with 5.0 % of I_D1 mismatch, while 5.10 % was
-  measured at the code of tt, 27 C (lna_bias datasheet, Section 3).
+- The L_S short fault, the corner crossings, the xschem symbol, the LEF
+  and Verilog-A views and the hand-over datasheet, each a row of its own
+  on the pending list.

@@ -423,6 +423,75 @@ def test_widened_adds_replica_and_three_sigma_mismatch():
 
 
 # ---------------------------------------------------------------------------
+# Held-code mismatch
+# ---------------------------------------------------------------------------
+
+def spreads(at_code=0.03, code=8):
+    """16 spreads of IOUT, 4 % everywhere but at one code."""
+    values = [0.04] * 16
+    values[code] = at_code
+    return values
+
+
+def test_held_sigma_adds_in_quadrature_at_the_code():
+    assert trim.held_sigma(spreads(0.03), 0.04, 8) == pytest.approx(0.05)
+    assert trim.held_sigma(spreads(0.03), 0.04, 7) == pytest.approx(
+        math.hypot(0.04, 0.04))
+
+
+@pytest.mark.parametrize("bias, core", [
+    (spreads()[:15], 0.04),
+    (spreads(float("nan")), 0.04),
+    (spreads(-0.01), 0.04),
+    (spreads(), None),
+    (spreads(), "0.04"),
+])
+def test_held_sigma_refuses_garbled_spreads(bias, core):
+    with pytest.raises(ValueError):
+        trim.held_sigma(bias, core, 8)
+
+
+@pytest.mark.parametrize("first, second", [(0.030, 0.031), (0.031, 0.030)])
+def test_worst_sigma_picks_the_greatest_in_both_orders(first, second):
+    mismatch = {("ss", -40): (spreads(first), 0.04),
+                ("tt", 27): (spreads(second), 0.04)}
+    chosen = {("ss", -40): 8, ("tt", 27): 8}
+    point, sigma = trim.worst_sigma(mismatch, chosen)
+    greater = ("ss", -40) if first > second else ("tt", 27)
+    assert point == greater
+    assert sigma == pytest.approx(math.hypot(max(first, second), 0.04))
+
+
+def test_worst_sigma_reads_each_point_at_its_own_code():
+    mismatch = {("ss", -40): (spreads(0.02, code=10), 0.04),
+                ("tt", 27): (spreads(0.03, code=8), 0.04)}
+    point, _ = trim.worst_sigma(mismatch, {("ss", -40): 10, ("tt", 27): 8})
+    assert point == ("tt", 27)
+
+
+@pytest.mark.parametrize("chosen", [{}, {("tt", 27): 8},
+                                    {("tt", 27): 8, ("ss", -40): 8,
+                                     ("ff", 125): 4}])
+def test_worst_sigma_refuses_a_missing_point(chosen):
+    mismatch = {("ss", -40): (spreads(), 0.04),
+                ("tt", 27): (spreads(), 0.04)}
+    with pytest.raises(ValueError):
+        trim.worst_sigma(mismatch, chosen)
+
+
+def test_sigma_covered_just_inside_and_just_past():
+    assert trim.sigma_covered(0.0499, allowed=0.050)
+    assert trim.sigma_covered(0.0500, allowed=0.050)
+    assert not trim.sigma_covered(0.0501, allowed=0.050)
+
+
+@pytest.mark.parametrize("sigma", [float("nan"), 0.0, -0.01, 1.2, None, 5])
+def test_sigma_covered_refuses_a_garbled_sigma(sigma):
+    with pytest.raises(ValueError):
+        trim.sigma_covered(sigma)
+
+
+# ---------------------------------------------------------------------------
 # Exponent fit
 # ---------------------------------------------------------------------------
 

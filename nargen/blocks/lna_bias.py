@@ -17,21 +17,24 @@ PORTS = ("VDDB", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IOUT")
 # ---------------------------------------------------------------------------
 
 # Reference: 1:1 PMOS pair over NMOS 1:K with K = 4, I_REF about 85 uA at
-# the code that trims M1 to 4.0 mA
+# the code that trims M1 to 4.0 mA. The NMOS fingers are 4/2 um, four times
+# the area of 2/1 um at the same W/L: the V_T mismatch of MN1, MN2 and MN3
+# set most of IOUT's spread, 3.88 % at 2/1 um and 2.37 % at 4/2 um at
+# ss, -40 C, code 10, over 40 seeds (python -m nargen.study.trim mismatch)
 CORE_PMOS = Mirror(kind="pmos", finger_width=5.0, length=1.0, units=(4, 4),
                    dummies=1, style="common_centroid")
-MN1 = RfTransistor("nmos", finger_width=2.0, length=1.0, fingers=2)
-MN2 = RfTransistor("nmos", finger_width=2.0, length=1.0, fingers=8)
+MN1 = RfTransistor("nmos", finger_width=4.0, length=2.0, fingers=2)
+MN2 = RfTransistor("nmos", finger_width=4.0, length=2.0, fingers=8)
 
 # NMOS copy at twice MN1, about 170 uA into bias_mirror for N = 24
-MN3 = RfTransistor("nmos", finger_width=2.0, length=1.0, fingers=4)
+MN3 = RfTransistor("nmos", finger_width=4.0, length=2.0, fingers=4)
 
 # R_T: R0, fifteen trim segments (ohm), and a triode NMOS whose resistance
 # follows 1/mobility, so I_REF stays near flat over temperature
 # values from python -m nargen.study.trim size
-R0_OHM = 192.7
-SEGMENT_OHM = (179.6, 168.0, 157.5, 147.7, 138.9, 130.7, 123.1, 116.3,
-               109.9, 104.0, 98.9, 94.2, 89.8, 86.3, 83.2)
+R0_OHM = 198.2
+SEGMENT_OHM = (187.4, 175.2, 164.1, 153.7, 144.4, 135.6, 127.6, 120.4,
+               113.6, 107.4, 101.7, 96.7, 92.0, 87.8, 84.3)
 SEGMENT_WIDTH = 8.0
 R0_WIDTH = 2.0
 TRIODE = RfTransistor("nmos", finger_width=1.0, length=0.5, fingers=2)

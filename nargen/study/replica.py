@@ -58,6 +58,9 @@ def deck_text(iout_a):
         *_fingers("m1", "x", "g", "s", M1_FINGERS),
         f"Rls   s     0  {SOURCE_OHM:.4f}",
         *_fingers("m2", "d", "vdda", "x", M1_FINGERS),
+        # a start near the bias point: without it, seeds 7 and 16 at tt,
+        # -40 C meet a singular matrix at MB's gate on the first iteration
+        ".nodeset v(top)=0.7 v(g)=0.7 v(mbd)=0.4 v(x)=0.45",
         ".control",
         "op",
         "let id1 = -i(vd)",

@@ -25,16 +25,17 @@ CODE_LINE = re.compile(r"^code\s+([01]{4})\s+iout_ua\s+(\S+)\s*$")
 # share of R_T when cold, and are most uneven over the codes at ss, -40 C.
 # They are made equal there, at the largest size that keeps every step
 # under the sizing limit, which also gives the hot corners their span.
-STEP_TARGET_PCT = 9.2
+STEP_TARGET_PCT = 9.35
 STEP_POINT = ("ss", -40)
 NOMINAL_CODE = 10
 NOMINAL_IOUT_UA = 1e6 * replica.TARGET_A / replica.RATIO
 
 # Allowances on top of the simulated spread. The replica's I_D1 / IOUT
 # spans 23.19 to 24.22 over the nine points (python -m nargen.study.replica).
-# The 1-sigma die mismatch of I_D1 at a held code is 4.0 % from the
-# replica, M1 and M2 and 3.0 % from lna_bias at code 10 (python -m
-# nargen.study.trim mismatch), 5.0 % together.
+# MB_SIGMA is the 1-sigma die mismatch of I_D1 at a held code: the replica,
+# M1 and M2 and lna_bias at the code chosen at each point, in quadrature.
+# It must be at least the greatest of the nine points that python -m
+# nargen.study.trim mismatch measures (lna_bias datasheet, Section 3).
 REPLICA_ALLOWANCE = 1.045
 MB_SIGMA = 0.050
 SPAN_MARGIN = 1.1
@@ -154,6 +155,52 @@ def supply_change(table, code=NOMINAL_CODE, nominal=1.2):
             found.setdefault((corner, temp), {})[supply] = (
                 100 * (currents[code] / base - 1))
     return found
+
+
+def mismatch_table(points=runner.POINTS, samples=replica.SAMPLES,
+                   first=replica.FIRST_SEED, **variant):
+    """{point: (16 spreads of IOUT, spread of I_D1 at a fixed IOUT)}, the
+    kit's mismatch over the same seeds at each point."""
+    found = {}
+    for corner, temp in points:
+        runs = dac_mismatch(samples, first, corner, temp, **variant)
+        bias = [replica.spread(currents[code] for currents in runs)
+                for code in range(16)]
+        _, core = replica.mismatch(corner, temp, samples, first)
+        found[(corner, temp)] = (bias, core)
+    return found
+
+
+def held_sigma(bias, core, code):
+    """1-sigma of I_D1 at a held code: IOUT's spread at that code and the
+    replica's at a fixed IOUT, in quadrature."""
+    if len(bias) != 16:
+        raise ValueError(f"{len(bias)} spreads of IOUT, not 16")
+    values = (bias[code], core)
+    if not all(isinstance(value, float) and math.isfinite(value)
+               and value >= 0 for value in values):
+        raise ValueError(f"garbled spread at code {code}: {values}")
+    return math.hypot(*values)
+
+
+def worst_sigma(mismatch, chosen):
+    """The point and the greatest held-code sigma of I_D1 over the points,
+    each at the code chosen there."""
+    if not mismatch or set(mismatch) != set(chosen):
+        raise ValueError(f"spreads at {sorted(mismatch)} but codes at "
+                         f"{sorted(chosen)}")
+    sigmas = {point: held_sigma(*mismatch[point], chosen[point])
+              for point in mismatch}
+    point = max(sorted(sigmas), key=lambda at: sigmas[at])
+    return point, sigmas[point]
+
+
+def sigma_covered(sigma, allowed=MB_SIGMA):
+    """Whether the sigma that the sizing takes covers a measured one."""
+    if not (isinstance(sigma, float) and math.isfinite(sigma)
+            and 0 < sigma < 1):
+        raise ValueError(f"measured sigma {sigma!r} is not a spread")
+    return sigma <= allowed
 
 
 # ---------------------------------------------------------------------------
@@ -513,19 +560,36 @@ def report(out=sys.stdout):
           f"{'met' if not faults else '; '.join(faults)}", file=out)
 
 
+def mismatch_report(out=sys.stdout, points=runner.POINTS):
+    """Spread of IOUT at every code and of I_D1 at the code chosen at
+    each point, against MB_SIGMA."""
+    mismatch = mismatch_table(points)
+    table = dac_table(points=points)
+    wanted = targets(points)
+    chosen = {point: pick_code(table[point], wanted[point])
+              for point in points}
+    last = replica.FIRST_SEED + replica.SAMPLES - 1
+    print(f"seeds {replica.FIRST_SEED} to {last} at each point", file=out)
+    for point in points:
+        bias, core = mismatch[point]
+        code = chosen[point]
+        print(f"  {point[0]} {point[1]:>4} C: IOUT sigma/mean code 0 "
+              f"{bias[0]:.2%}, code 15 {bias[15]:.2%}; code {code:>2}: "
+              f"IOUT {bias[code]:.2%}, replica {core:.2%}, I_D1 "
+              f"{held_sigma(bias, core, code):.2%}", file=out)
+    point, sigma = worst_sigma(mismatch, chosen)
+    verdict = "covers it" if sigma_covered(sigma) else "is under it"
+    print(f"greatest: {sigma:.2%} at {point[0]}, {point[1]} C; MB_SIGMA "
+          f"{MB_SIGMA:.2%} {verdict}", file=out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nargen.study.trim")
     parser.add_argument("action", choices=("size", "report", "held",
                                            "mismatch", "supply"))
     args = parser.parse_args(argv)
     if args.action == "mismatch":
-        runs = dac_mismatch()
-        for code in range(16):
-            values = [currents[code] for currents in runs]
-            print(f"code {code:>2} at tt, 27 C, seeds {replica.FIRST_SEED} to "
-                  f"{replica.FIRST_SEED + len(runs) - 1}: mean "
-                  f"{sum(values) / len(values):.2f} uA, sigma/mean "
-                  f"{replica.spread(values):.2%}")
+        mismatch_report()
         return 0
     if args.action == "supply":
         table = supply_table()
