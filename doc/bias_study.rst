@@ -243,9 +243,8 @@ the table below, from that run.
 
 The greatest is 4.95 % at ff, -40 C, and the trim sizing takes 5.0 % as the
 1-sigma of I_D1, in place of the plan's assumed 3.7 %; the same run prints
-that 5.0 % covers the greatest. The spread is largest when cold, as
-V_GS - V_T of the devices falls, and the spread of IOUT falls with the
-code, from 2.96 to 3.31 % at code 0 at -40 C to 1.84 to 1.95 % at code 15.
+that 5.0 % covers the greatest. The spread is largest at -40 C at each
+corner, and the spread of IOUT falls with the code, from 2.96 to 3.31 % at code 0 at -40 C to 1.84 to 1.95 % at code 15.
 With 40 seeds the standard error of a 1-sigma figure is about 11 % of it,
 so the 0.05 % between 4.95 % and 5.0 % is well inside the uncertainty of
 the measurement. The row ``drain_current_mismatch`` of ``lna_top``, where
@@ -254,11 +253,11 @@ current, and it holds every seed (lna_top datasheet, Section 5).
 
 With the reference NMOS at 2/1 um, IOUT's spread at ss, -40 C, code 10 was
 3.88 % and I_D1's 5.69 % (the functions of ``python -m nargen.study.trim
-mismatch`` at that point, on the earlier design). With 5.69 % the span
-rule of Section 4 needs 2.173 at every point, and from the ratio of the
-log spans at ff, 125 C and ss, -40 C the steps at ss, -40 C would have had
-to be about 9.7 %, over the 9.5 % that the sizing allows (an estimate, not
-a run). MN1, MN2 and MN3 at 4/2 um, four times the area at the same W/L,
+mismatch`` at that point, on the earlier design). With 5.69 % and that
+design's spread of 1.343, the span rule of Section 4 needs 2.179 at every
+point, and from the ratio of the log spans at ff, 125 C and ss, -40 C the
+steps at ss, -40 C would have had to be about 9.6 %, over the 9.5 % that
+the sizing allows (an estimate, not a run). MN1, MN2 and MN3 at 4/2 um, four times the area at the same W/L,
 gave 2.37 % there, and the PMOS pair at 10/2 um as well gave 2.13 % (the
 same functions on each variant, seeds 1 to 40), so only the NMOS were
 changed. At tt, 27 C the reference with its NMOS at 2/1 um gave 5.10 % at
