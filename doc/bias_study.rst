@@ -489,7 +489,7 @@ below.
 
 With TRIM2 tied to VSS inside the decoder (the planted fault
 ``trim_bit_stuck``), code 4 falls back to code 0 and the smallest step is
--23.0 % at ss, -40 C, so spec:calibration fails as it must.
+-23.6 % at ss, -40 C, so spec:calibration fails as it must.
 
 
 8. Layout
