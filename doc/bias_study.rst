@@ -243,7 +243,7 @@ the table below, from that run.
 
 The greatest is 4.95 % at ff, -40 C, and the trim sizing takes 5.0 % as the
 1-sigma of I_D1, in place of the plan's assumed 3.7 %; the same run prints
-that 5.0 % covers the greatest. The spread is largest at -40 C at each
+that 5.0 % covers the greatest, and it exits with 1 where it does not. The spread is largest at -40 C at each
 corner, and the spread of IOUT falls with the code, from 2.96 to 3.31 % at code 0 at -40 C to 1.84 to 1.95 % at code 15.
 With 40 seeds the standard error of a 1-sigma figure is about 11 % of it,
 so the 0.05 % between 4.95 % and 5.0 % is well inside the uncertainty of

@@ -491,6 +491,13 @@ def test_sigma_covered_refuses_a_garbled_sigma(sigma):
         trim.sigma_covered(sigma)
 
 
+@pytest.mark.parametrize("covered, code", [(True, 0), (False, 1)])
+def test_mismatch_command_fails_where_the_sigma_is_not_covered(
+        monkeypatch, covered, code):
+    monkeypatch.setattr(trim, "mismatch_report", lambda: covered)
+    assert trim.main(["mismatch"]) == code
+
+
 # ---------------------------------------------------------------------------
 # Exponent fit
 # ---------------------------------------------------------------------------

@@ -20,7 +20,8 @@ PORTS = ("VDDB", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IOUT")
 # the code that trims M1 to 4.0 mA. The NMOS fingers are 4/2 um, four times
 # the area of 2/1 um at the same W/L: the V_T mismatch of MN1, MN2 and MN3
 # set most of IOUT's spread, 3.88 % at 2/1 um and 2.37 % at 4/2 um at
-# ss, -40 C, code 10, over 40 seeds (python -m nargen.study.trim mismatch)
+# ss, -40 C, code 10, over 40 seeds (the functions of python -m
+# nargen.study.trim mismatch on each variant, lna_bias datasheet, Section 3)
 CORE_PMOS = Mirror(kind="pmos", finger_width=5.0, length=1.0, units=(4, 4),
                    dummies=1, style="common_centroid")
 MN1 = RfTransistor("nmos", finger_width=4.0, length=2.0, fingers=2)

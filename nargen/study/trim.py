@@ -562,7 +562,7 @@ def report(out=sys.stdout):
 
 def mismatch_report(out=sys.stdout, points=runner.POINTS):
     """Spread of IOUT at every code and of I_D1 at the code chosen at
-    each point, against MB_SIGMA."""
+    each point, against MB_SIGMA; whether MB_SIGMA covers the greatest."""
     mismatch = mismatch_table(points)
     table = dac_table(points=points)
     wanted = targets(points)
@@ -581,6 +581,7 @@ def mismatch_report(out=sys.stdout, points=runner.POINTS):
     verdict = "covers it" if sigma_covered(sigma) else "is under it"
     print(f"greatest: {sigma:.2%} at {point[0]}, {point[1]} C; MB_SIGMA "
           f"{MB_SIGMA:.2%} {verdict}", file=out)
+    return sigma_covered(sigma)
 
 
 def main(argv=None):
@@ -589,8 +590,7 @@ def main(argv=None):
                                            "mismatch", "supply"))
     args = parser.parse_args(argv)
     if args.action == "mismatch":
-        mismatch_report()
-        return 0
+        return 0 if mismatch_report() else 1
     if args.action == "supply":
         table = supply_table()
         for code in (0, NOMINAL_CODE, 15):
