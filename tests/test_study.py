@@ -868,6 +868,34 @@ def test_held_report_says_where_half_a_step_fills_the_window():
         in out.getvalue()
 
 
+def rising(rises, start=100.0):
+    currents = [start]
+    for rise in rises:
+        currents.append(currents[-1] * rise)
+    return currents
+
+
+@pytest.mark.parametrize("where", [2, 12])
+def test_held_report_takes_the_largest_of_unequal_steps(where):
+    """Steps of 4 % but one of 6 %, low or high in the codes: the report's
+    drift window is the row's less 3 %, not less 2 %."""
+    rises = [1.04] * 15
+    rises[where] = 1.06
+    base = rising(rises, start=200.0 / 1.04 ** 10)
+    out = io.StringIO()
+    trim.held_report({("ss", 27): base, ("ss", 125): base}, out=out,
+                     target=200.0)
+    assert "drift within -2.00 to +2.00 % of the 27 C value" \
+        in out.getvalue()
+
+
+@pytest.mark.parametrize("where", [2, 12])
+def test_half_step_of_unequal_steps(where):
+    rises = [1.04] * 15
+    rises[where] = 1.11
+    assert trim.half_step(rising(rises)) == pytest.approx(0.055)
+
+
 # ---------------------------------------------------------------------------
 # Mismatch sections and seeds
 # ---------------------------------------------------------------------------
@@ -982,10 +1010,7 @@ def test_drift_margin_takes_the_largest_step(where):
     leaves 2 % of the 5 % window."""
     rises = [1.04] * 15
     rises[where] = 1.06
-    currents = [100.0]
-    for rise in rises:
-        currents.append(currents[-1] * rise)
-    low, high = trim.drift_margin(currents, 0.95, 1.05)
+    low, high = trim.drift_margin(rising(rises), 0.95, 1.05)
     assert low == pytest.approx(0.98) and high == pytest.approx(1.02)
 
 

@@ -57,3 +57,16 @@ def test_target_lies_three_sigma_inside_both_end_codes(table, targets):
 def test_targets_follow_n_24(targets):
     for point, target in targets.items():
         assert target == pytest.approx(4000.0 / 24, rel=0.05), point
+
+
+@pytest.mark.parametrize("scale, met", [(0.999, True), (1.001, False)])
+def test_centring_just_inside_and_just_past_the_sigma_it_holds(table,
+                                                               targets,
+                                                               scale, met):
+    """The sigma at which code 0 or code 15 first meets its 3-sigma limit
+    at one of the nine points: a sigma just under it passes and one just
+    over it fails."""
+    under = min((1 - table[point][0] / targets[point]) / 3 for point in table)
+    over = min((table[point][15] / targets[point] - 1) / 3 for point in table)
+    faults = trim.centring_faults(table, targets, scale * min(under, over))
+    assert (faults == []) == met

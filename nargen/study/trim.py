@@ -404,10 +404,16 @@ def held_window(ratios, low, high, trim_temp=TRIM_TEMP):
     return unbroken_run(ratios, trim_temp, low, high)
 
 
+def half_step(currents):
+    """Half the largest step as a fraction, the error that a code may
+    leave."""
+    return max(steps(currents)) / 200
+
+
 def drift_margin(currents, low, high):
     """What a die may drift once trimmed: the row's window less half the
-    largest step, the error that a code may leave."""
-    half = max(steps(currents)) / 200
+    largest step."""
+    half = half_step(currents)
     return low + half, high - half
 
 
@@ -417,7 +423,7 @@ def held_report(table, out=sys.stdout, target=NOMINAL_IOUT_UA):
     for corner in sorted({name for name, _ in table}):
         code, to_target, to_trimmed = held_code(table, corner, target=target)
         margin = drift_margin(table[(corner, TRIM_TEMP)], low, high)
-        half = max(steps(table[(corner, TRIM_TEMP)])) / 200
+        half = half_step(table[(corner, TRIM_TEMP)])
         window = held_window(to_target, low, high)
         print(f"{corner}: code {code} at {TRIM_TEMP} C", file=out)
         for temp in sorted(to_target):
