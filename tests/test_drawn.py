@@ -86,8 +86,9 @@ def test_one_lane_is_the_filament_sum():
         partial.inductance(filaments), 1e-9)
 
 
-def test_lanes_have_converged():
-    tracks = path_of(SpiralCell(1).device)
+@pytest.mark.parametrize("name", sorted(ind.COILS))
+def test_lanes_have_converged(name):
+    tracks = path_of(device_of(ind.COILS[name]))
     five = drawn.path_inductance(tracks, 5)
     assert drawn.path_inductance(tracks, 9) == nearly(five, 0.002)
 
@@ -151,6 +152,77 @@ def test_fit_leaves_out_the_coils_it_is_held_to():
     for coil in ind.COILS.values():
         device = device_of(coil)
         assert (device.w, device.s, device.d, device.nr_r) not in fitted
+
+
+# ---------------------------------------------------------------------------
+# Table of the model, the sum and Wheeler
+# ---------------------------------------------------------------------------
+
+SHORT_COILS = ("L_S", "readback_1", "readback_2")
+
+
+def compare_rows(text):
+    """Rows of the compare table by coil name, every field a number."""
+    lines = text.strip().splitlines()
+    headers = [index for index, line in enumerate(lines)
+               if line.split()[:1] == ["coil"]]
+    assert len(headers) == 1, "the table has no single header line"
+    rows = {}
+    for line in lines[headers[0] + 1:]:
+        name, *fields = line.split()
+        assert len(fields) == 10, f"row {line!r} is not ten figures"
+        assert name not in rows, f"coil {name} printed twice"
+        rows[name] = [float(field.rstrip("%")) for field in fields]
+    return rows
+
+
+def test_compare_prints_every_coil(capsys):
+    coils = {name: ind.COILS[name] for name in SHORT_COILS}
+    assert drawn.compare(coils) == 0
+    rows = compare_rows(capsys.readouterr().out)
+    assert sorted(rows) == sorted(coils)
+    for name, coil in coils.items():
+        w, s, d, turns, sheet, r_dc, total, to_sum, wheeler, to_wheeler = \
+            rows[name]
+        assert (w, s, d, turns) == pytest.approx(
+            (coil.w / UM, coil.s / UM, coil.d / UM, coil.nr_r), abs=1e-3)
+        assert sheet == pytest.approx(ind.inductance(coil) * 1e9, abs=5e-4)
+        assert r_dc == pytest.approx(ind.dc_resistance(coil), abs=5e-4)
+        drawn_sum = drawn.drawn_inductance(device_of(coil))
+        assert total == pytest.approx(drawn_sum * 1e9, abs=5e-4)
+        assert to_sum == pytest.approx(
+            (ind.inductance(coil) / drawn_sum - 1) * 100, abs=0.05)
+        assert wheeler == pytest.approx(
+            ind.wheeler_inductance(coil) * 1e9, abs=5e-4)
+        assert to_wheeler == pytest.approx(
+            (ind.inductance(coil) / ind.wheeler_inductance(coil) - 1) * 100,
+            abs=0.05)
+
+
+def test_compare_command_prints_the_table(capsys, monkeypatch):
+    coils = {name: ind.COILS[name] for name in SHORT_COILS[:2]}
+    monkeypatch.setattr(ind, "COILS", coils)
+    assert drawn.main(["compare"]) == 0
+    assert sorted(compare_rows(capsys.readouterr().out)) == sorted(coils)
+
+
+@pytest.mark.parametrize("coils", [{}, {"L_S": ind.COILS["L_S"],
+                                        "L_X": None},
+                                   {"L_X": "w=8u s=4u d=184u nr_r=1"}])
+def test_compare_of_a_missing_or_garbled_coil_fails(capsys, coils):
+    with pytest.raises(kit.ParameterError):
+        drawn.compare(coils)
+    assert capsys.readouterr().out == ""
+
+
+def test_compare_of_a_coil_that_cannot_be_traced_fails(capsys):
+    """A two-turn coil at its least inner diameter leaves no straight
+    stretch of inner flat, so its path cannot be read."""
+    tight = ind.Coil(w=8 * UM, s=4 * UM, d=83.63 * UM, nr_r=2)
+    with pytest.raises(drawn.ReadError):
+        drawn.compare({"readback_1": ind.COILS["readback_1"],
+                       "tight": tight})
+    assert capsys.readouterr().out == ""
 
 
 # ---------------------------------------------------------------------------

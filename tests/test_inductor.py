@@ -10,6 +10,7 @@ import pytest
 import klayout.db as kdb
 
 from nargen import kit
+from nargen.blocks import lna_top
 from nargen.blocks.cell_spiral import READBACK, SpiralCell
 from nargen.kit import ParameterError
 from nargen.models import inductor as ind
@@ -127,6 +128,16 @@ def test_design_coils_near_their_targets():
     assert ind.inductance(ind.COILS["L_G"]) == nearly(3.13e-9, 0.02)
     assert ind.inductance(ind.COILS["L_D"]) == nearly(2.23e-9, 0.02)
     assert ind.inductance(ind.COILS["L_S"]) == nearly(0.395e-9, 0.02)
+
+
+@pytest.mark.parametrize("name", ["L_G", "L_D", "L_S"])
+def test_design_coils_are_those_lna_top_places(name):
+    placed = {part.name: part.primitive for part in lna_top.parts().parts}
+    device = placed[name.lower()]
+    modelled = ind.COILS[name]
+    assert device.nr_r == modelled.nr_r
+    assert (modelled.w, modelled.s, modelled.d) == pytest.approx(
+        (device.w * UM, device.s * UM, device.d * UM), rel=1e-12)
 
 
 def test_readback_coils_are_the_drawn_ones():

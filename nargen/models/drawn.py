@@ -525,14 +525,21 @@ def fit():
               for device, value in zip(devices, inductances)]
     print(f"model over sum: {min(errors):+.2%} to {max(errors):+.2%}, "
           f"rms {math.sqrt(sum(e * e for e in errors) / len(errors)):.2%}")
-    for turns in FIT_TURNS:
-        share = [error for device, error in zip(devices, errors)
-                 if device.nr_r == turns]
-        print(f"  {turns} turn(s): {min(share):+.2%} to {max(share):+.2%}")
+    worst = max(range(len(devices)), key=lambda index: abs(errors[index]))
+    print(f"largest: {errors[worst]:+.2%} at w {devices[worst].w:g}, "
+          f"s {devices[worst].s:g}, d {devices[worst].d:g} um, "
+          f"{devices[worst].nr_r} turn(s)")
     paper = [model.inductance(_model_coil(device), PAPER_SHEET_C) / value - 1
              for device, value in zip(devices, inductances)]
     print(f"the paper's coefficients over sum: {min(paper):+.2%} to "
           f"{max(paper):+.2%}")
+    for turns in FIT_TURNS:
+        share = [pair for device, pair in zip(devices, zip(errors, paper))
+                 if device.nr_r == turns]
+        fitted, published = zip(*share)
+        print(f"  {turns} turn(s): fitted {min(fitted):+.2%} to "
+              f"{max(fitted):+.2%}, paper {min(published):+.2%} to "
+              f"{max(published):+.2%}")
     return 0
 
 
@@ -540,38 +547,80 @@ def fit():
 # Report
 # ---------------------------------------------------------------------------
 
+def _device_of(coil):
+    return spiral.Spiral(w=round(coil.w * 1e6, 4), s=round(coil.s * 1e6, 4),
+                         d=round(coil.d * 1e6, 4), nr_r=coil.nr_r)
+
+
 def report():
     print("w, s and d as the spiral check reads them from the drawn coil (um)")
     print(f"{'coil':<11} {'w':>6} {'s':>6} {'d':>7} {'nr_r':>4} "
           f"{'sheet':>6} {'sum':>6} {'diff':>6} {'Wheeler':>7} "
-          f"{'Q':>5} {'Q ring':>6} {'change':>6}")
+          f"{'paper':>6} {'Q':>5} {'Q ring':>6} {'change':>6}")
     for name, coil in model.COILS.items():
-        device = spiral.Spiral(w=round(coil.w * 1e6, 4),
-                               s=round(coil.s * 1e6, 4),
-                               d=round(coil.d * 1e6, 4), nr_r=coil.nr_r)
+        device = _device_of(coil)
         layout = kdb.Layout()
         layout.dbu = kit.DBU_UM
         read, = check.read_layout(layout, device.layout(layout))
         sheet = model.inductance(coil)
         total = drawn_inductance(device)
+        paper = model.inductance(coil, PAPER_SHEET_C)
         loss = ring_loss(device, model.F_BAND)
         print(f"{name:<11} {read.w:>6.2f} {read.s:>6.2f} {read.d:>7.2f} "
               f"{read.nr_r:>4} {sheet * 1e9:>6.3f} {total * 1e9:>6.3f} "
               f"{sheet / total - 1:>+6.1%} "
               f"{sheet / model.wheeler_inductance(coil) - 1:>+7.1%} "
+              f"{paper / total - 1:>+6.1%} "
               f"{loss.quality:>5.1f} {loss.quality_with_ring:>6.1f} "
               f"{loss.quality_with_ring / loss.quality - 1:>+6.1%}")
     return 0
 
 
+# ---------------------------------------------------------------------------
+# Model, drawn sum and Wheeler side by side
+# ---------------------------------------------------------------------------
+
+def compare(coils=None):
+    """Print the model's L and R_dc beside the sum and modified Wheeler."""
+    coils = model.COILS if coils is None else coils
+    if not coils:
+        raise kit.ParameterError("no coils to compare")
+
+    # Every row is computed before any is printed, so a coil that cannot be
+    # drawn or traced stops the table rather than leaving a gap in it.
+    rows = []
+    for name, coil in coils.items():
+        if not isinstance(coil, model.Coil):
+            raise kit.ParameterError(f"coil {name} is {coil!r}, not a Coil")
+        sheet = model.inductance(coil)
+        total = drawn_inductance(_device_of(coil))
+        wheeler = model.wheeler_inductance(coil)
+        rows.append((name, coil, sheet, model.dc_resistance(coil), total,
+                     wheeler))
+
+    print("L, sum and Wheeler in nH, R_dc in ohm at 27 C, w, s and d in um")
+    print(f"{'coil':<11} {'w':>5} {'s':>5} {'d':>7} {'nr_r':>4} "
+          f"{'L':>6} {'R_dc':>6} {'sum':>6} {'L/sum':>6} "
+          f"{'Wheeler':>7} {'L/Wheeler':>9}")
+    for name, coil, sheet, r_dc, total, wheeler in rows:
+        print(f"{name:<11} {coil.w * 1e6:>5g} {coil.s * 1e6:>5g} "
+              f"{coil.d * 1e6:>7g} {coil.nr_r:>4} {sheet * 1e9:>6.3f} "
+              f"{r_dc:>6.3f} {total * 1e9:>6.3f} {sheet / total - 1:>+6.1%} "
+              f"{wheeler * 1e9:>7.3f} {sheet / wheeler - 1:>+9.1%}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("command", choices=("report", "fit"),
+    parser.add_argument("command", choices=("report", "compare", "fit"),
                         help="compare the model with the sums over the "
-                             "drawn coils, or fit the current-sheet "
+                             "drawn coils and their rings, print the "
+                             "model's L and R_dc beside the sum and "
+                             "Wheeler, or fit the current-sheet "
                              "coefficients")
     args = parser.parse_args(argv)
-    return fit() if args.command == "fit" else report()
+    actions = {"report": report, "compare": compare, "fit": fit}
+    return actions[args.command]()
 
 
 if __name__ == "__main__":

@@ -103,8 +103,8 @@ F_BAND = 5.5e9
 # Inductances" (Mohan et al.), Section II, with c1 to c4 fitted by
 # `python -m nargen.models.drawn fit` to partial-inductance sums over 172
 # drawn coils of w 6 to 20 um and 1 to 5 turns. The paper's octagonal
-# values (1.07, 2.29, 0, 0.19) read 2 to 23 % above those sums. The
-# modified Wheeler K1 and K2 are the paper's octagonal ones.
+# values (1.07, 2.29, 0, 0.19) read 2.3 to 18.0 % above those sums (same
+# command). The modified Wheeler K1 and K2 are the paper's octagonal ones.
 SHEET_C = (1.0108, 1.7692, 1.8209, -2.6445)
 WHEELER_K = (2.25, 3.55)
 
@@ -292,13 +292,18 @@ def _track(rho, length, width, thickness, f):
     return rho * length / (width * effective)
 
 
+def crossover_resistance(coil, f, temp=27.0):
+    """TopMetal1 underpasses and their cuts at f, or at DC for None."""
+    return (_track(topmetal1_resistivity(temp), topmetal1_length(coil),
+                   coil.w, TM1_THICKNESS, f)
+            + via_resistance(coil))
+
+
 def resistance(coil, f, temp=27.0):
     """Series R at f: TopMetal2 turns, TopMetal1 crossovers and vias."""
     return (_track(resistivity(temp), topmetal2_length(coil), coil.w,
                    THICKNESS, f)
-            + _track(topmetal1_resistivity(temp), topmetal1_length(coil),
-                     coil.w, TM1_THICKNESS, f)
-            + via_resistance(coil))
+            + crossover_resistance(coil, f, temp))
 
 
 def dc_resistance(coil, temp=27.0):
@@ -717,6 +722,40 @@ def report(coils=COILS):
             print(f"{name:<11} {run.temp:>4} {model:>7.3f} "
                   f"{simulated:>7.3f} {series:>7.4f} "
                   f"{shunted:>7.4f}")
+
+    print()
+    print("Crossovers, ends and series R over frequency, 27 C "
+          "(ohm, fF, GHz)")
+    print(f"{'coil':<11} {'R_dc':>6} {'R_x':>6} {'share':>6} {'C_end':>6} "
+          f"{'C_shld':>6} {'f_self':>6} {'R 1G':>6} {'R 20G':>6}")
+    for name, coil in coils.items():
+        r_dc = dc_resistance(coil)
+        r_cross = crossover_resistance(coil, None)
+        c_end = end_capacitance(coil, FIT_FREQUENCIES[1])
+        f_self = 1 / (2 * math.pi * math.sqrt(inductance(coil) * c_end))
+        r_fr = resistance(coil, F_RESISTANCE)
+        print(f"{name:<11} {r_dc:>6.3f} {r_cross:>6.3f} "
+              f"{r_cross / r_dc:>6.1%} {c_end * 1e15:>6.1f} "
+              f"{shield_capacitance(coil) * 1e15:>6.1f} "
+              f"{f_self / 1e9:>6.2f} {resistance(coil, 1e9) / r_fr:>6.2f} "
+              f"{resistance(coil, 20e9) / r_fr:>6.2f}")
+    print("R_x is the R_dc of the crossovers and their cuts. C_shld is the "
+          "part of C_end that goes to the shield.")
+    print("f_self is 1 / (2 pi sqrt(L C_end)). R 1G and R 20G are the series "
+          f"R over its value at {F_RESISTANCE / 1e9:g} GHz.")
+
+    # A strip fed from both faces is printed beside the model's one-face
+    # form only to bound the error of the skin-depth form.
+    print()
+    depth = skin_depth(F_BAND)
+    one_face = THICKNESS / depth / (1 - math.exp(-THICKNESS / depth))
+    both_faces = (THICKNESS / (2 * depth)
+                  / (1 - math.exp(-THICKNESS / (2 * depth))))
+    print(f"TopMetal2 track at {F_BAND / 1e9:g} GHz, 27 C: skin depth "
+          f"{depth * 1e6:.3f} um, R over R_dc {one_face:.2f} fed from one "
+          f"face, {both_faces:.2f} from both")
+    print(f"T/H of the fringe term: {THICKNESS / HEIGHT_SHIELD:.2f} at the "
+          f"shield, {THICKNESS / HEIGHT_SUBSTRATE:.2f} at the substrate")
 
 
 def main(argv=None):
