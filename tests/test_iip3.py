@@ -123,6 +123,8 @@ def test_both_runs_trim_to_the_same_code(runs):
 def test_intercept_matches_single_tone_compression(runs):
     bench, _, gains = runs
     expected, _ = compression_intercept(gains)
+    print(f"iip3 fit {expected:.2f} dBm, bench "
+          f"{bench.figures['iip3_dbm']:.2f} dBm")
     assert bench.figures["iip3_dbm"] == pytest.approx(expected,
                                                       abs=TOLERANCE_DB)
 

@@ -4,6 +4,8 @@
 
 import pytest
 
+from nargen.blocks import lna_top
+from nargen.sizing import match
 from nargen.study import replica
 
 
@@ -16,6 +18,17 @@ def test_deck_holds_the_fingers_of_n_24():
     assert sum(line.startswith("Xm1_") for line in lines) == 48
     assert sum(line.startswith("Xm2_") for line in lines) == 48
     assert "Iout  0     top  1.667000e-04" in text
+
+
+def test_fingers_are_those_that_lna_top_draws():
+    """The replica study and the input sizing write their own decks, so
+    their finger counts and sizes must follow the block."""
+    assert replica.M1_FINGERS == match.FINGERS == lna_top.M1_FINGERS
+    assert replica.MB_FINGERS == lna_top.MB_FINGERS
+    assert replica.FINGER_WIDTH_UM == match.FINGER_WIDTH_UM \
+        == lna_top.FINGER_WIDTH
+    assert replica.LENGTH_UM == lna_top.LENGTH
+    assert match.RFMODE == lna_top.M1.rfmode == lna_top.MB.rfmode
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-4, 2e-3, "166u", None])
