@@ -27,8 +27,8 @@ LIMITS = trim.LIMITS
 # Relative agreement of the held deck and the trim sweep at the trim point
 TRIM_AGREEMENT = 1e-4
 
-# at most two ngspice runs at once
-JOBS = 2
+# ngspice runs at once, as the trim study takes them
+JOBS = max(1, trim.JOBS)
 
 
 # ---------------------------------------------------------------------------

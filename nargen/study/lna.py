@@ -19,7 +19,7 @@ from nargen.models import inductor
 from nargen.primitives.cmim_array import CmimArray
 from nargen.primitives.spiral import Spiral
 from nargen.sizing import match
-from nargen.study import runner
+from nargen.study import runner, trim
 
 COMMAND = "python -m nargen.study.lna"
 
@@ -55,8 +55,8 @@ NF_LIMIT_DB     = 3.5
 S22_LIMIT_DB    = -8.0
 SUPPLY_LIMIT_MA = 6.0
 
-# at most three ngspice runs at once
-JOBS = 3
+# ngspice runs at once, as the trim study takes them
+JOBS = max(1, trim.JOBS)
 
 
 # ---------------------------------------------------------------------------
