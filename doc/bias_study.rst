@@ -74,7 +74,7 @@ instance per finger.
      - 8 fingers of 5/0.13 um each
    * - Thermometer decoder
      - static CMOS gates
-     - 108 transistors, NMOS 1/0.13 um, PMOS 2/0.13 um
+     - 120 transistors, 60 NMOS of 1/0.13 um and 60 PMOS of 2/0.13 um
    * - Start-up
      - sg13_lv_pmos, sg13_lv_nmos
      - six 0.8/20 um PMOS in series, sense and kick NMOS of 1/0.5 um
@@ -88,9 +88,11 @@ half reaches l, so exactly the segments 1 to k are shorted at code k. Each
 step therefore closes one more switch. ``tests/test_lna_bias.py`` settles the
 decoder's transistors as switches and holds this for all 16 codes.
 
-The reference runs at I_REF of about 85 uA at the code that trims M1, and
-MN3 doubles it, so the two reference branches draw about 0.17 mA instead of
-the 0.4 mA that the plan's budget allows. R_T is then about twice as large, which keeps the smallest
+At tt, 27 C and code 8, the code that trims M1 there, an operating point
+of the schematic with IOUT held at 0.65 V gives I_REF of 86.6 uA (the drop
+across R0 over its 198.2 ohm), and MN3 doubles it. The two reference
+branches therefore draw about 0.17 mA instead of the 0.4 mA that the plan's
+budget allows. R_T is then about twice as large, which keeps the smallest
 segment well above the resistance of its switch.
 
 
@@ -253,14 +255,17 @@ current, and it holds every seed (lna_top datasheet, Section 5).
 
 With the reference NMOS at 2/1 um, IOUT's spread at ss, -40 C, code 10 was
 3.88 % and I_D1's 5.69 % (the functions of ``python -m nargen.study.trim
-mismatch`` at that point, on the earlier design). With 5.69 % and that
+mismatch`` at that point, run on the schematic of the earlier design,
+commit 3b2fc15). With 5.69 % and that
 design's spread of 1.343, the span rule of Section 4 needs 2.179 at every
 point, and from the ratio of the log spans at ff, 125 C and ss, -40 C the
 steps at ss, -40 C would have had to be about 9.6 %, over the 9.5 % that
 the sizing allows (an estimate, not a run). MN1, MN2 and MN3 at 4/2 um, four times the area at the same W/L,
 gave 2.37 % there, and the PMOS pair at 10/2 um as well gave 2.13 % (the
-same functions on each variant, seeds 1 to 40), so only the NMOS were
-changed. At tt, 27 C the reference with its NMOS at 2/1 um gave 5.10 % at
+same functions on each variant, seeds 1 to 40, with the segments of the
+earlier design), so only the NMOS were changed. Both variants were edits of
+the schematic for this study, and the PMOS one is not kept in the
+repository. At tt, 27 C the reference with its NMOS at 2/1 um gave 5.10 % at
 code 8.
 
 
@@ -422,7 +427,9 @@ and it rises to 11.4 % at code 15. A 5 % move of VDDB therefore moves I_D1
 by 5 to 13 %, more than the drain_current row's window of 5 %, and a die
 must be trimmed at the supply it runs at.
 
-Three changes were simulated on the schematic for this and not kept:
+Three changes were simulated on the schematic for this and not kept. Each
+was an edit of ``nargen.blocks.lna_bias`` for the study, so no command in
+the repository repeats it:
 
 - The core and mirror devices at L = 2 um: ``python -m nargen.study.trim
   supply`` on that variant gave 8.70 % at code 10, tt, 27 C against 9.44 %
@@ -489,7 +496,8 @@ below.
 
 With TRIM2 tied to VSS inside the decoder (the planted fault
 ``trim_bit_stuck``), code 4 falls back to code 0 and the smallest step is
--23.6 % at ss, -40 C, so spec:calibration fails as it must.
+-23.6 % at ss, -40 C in the fault's run of ``signoff run
+signoff/lna.toml``, so spec:calibration fails as it must.
 
 
 8. Layout

@@ -54,9 +54,13 @@ listed in the table below.
        ``tests/test_trim_sizing.py`` holds the span and the largest step at
        every corner and temperature. Rows ``calibration`` and
        ``calibration_resolution`` are met after extraction in ``signoff
-       run signoff/lna.toml`` (the lna_bias study, Sections 3 and 4). Open:
-       ``drain_current`` with ``lna_top``, and the replica and MB
-       allowances, which are assumed until ``lna_top`` measures them.
+       run signoff/lna.toml`` (the lna_bias study, Sections 3 and 4). The
+       replica is simulated at the nine points (``python -m
+       nargen.study.replica``) and the mismatch of MB is measured (R13), so
+       neither is assumed. The row ``drain_current`` is met on the
+       schematic of ``lna_top`` at the nine points, 3.865 to 4.108 mA
+       (item ``drain_current/schematic``). Open: ``drain_current`` after
+       extraction, which waits for the layout.
    * - R2
      - With M1 at half width the benches re-trim on I(VDDA), so the current
        comes back and S21 rises instead of falling. The ``spec:s21`` fault
@@ -140,11 +144,16 @@ listed in the table below.
      - MB at 1/40 of M1 has 0.56 um2 of gate, which gives sigma(V_T) of about
        5.2 mV and sigma(I_D1) of about 5 %. No row measured it.
      - medium
-     - N is lowered to 20, each die is trimmed on its own, and the span is
-       sized for plus or minus 3 sigma of die mismatch (Section 3.3).
+     - Each die is trimmed on its own, and the span is sized for plus or
+       minus 3 sigma of die mismatch (Section 3.3). The plan lowered N to
+       20, and the second round set it to 24 (R12).
      - Row ``drain_current_mismatch`` (40 seeds, each within 3.8 to 4.2 mA
        after its trim).
-     - Open. ``lna_top`` with N = 20 and each seed trimmed will cover it.
+     - Covered on the schematic. With N = 24 and each seed trimmed on its
+       own, all 120 seeds (40 at each of three temperatures) lie from
+       3.835 to 4.164 mA (item ``drain_current_mismatch/schematic`` of
+       ``signoff run signoff/lna.toml``). Open: the row after extraction,
+       which waits for the layout.
    * - R8
      - The startup row measured settling to the final value of its own run
        at one fixed code, so a reference stuck at zero passed in about 1 us.
@@ -168,7 +177,12 @@ listed in the table below.
      - medium
      - The locked ``stability`` row spans 1 to 20 GHz.
      - Row ``stability``.
-     - Open until the sp bench of ``lna_top`` exists.
+     - Covered on the schematic. The sp bench of ``lna_top`` takes the
+       least mu from 1 to 20 GHz, 1.048 at ss, 125 C (item
+       ``stability/schematic`` of ``signoff run signoff/lna.toml``), and
+       the lna_top datasheet, Section 4, shows the margin that the real
+       cap_cmim give over lossless ones. Open: the row after extraction,
+       which waits for the layout.
 
 
 2. Cases from the second review
@@ -253,12 +267,13 @@ that fails it, so each is rated high. The cases are listed in the table below.
        (``python -m nargen.study.trim held``, lna_bias datasheet, Section 9)
        holds in part: the triode NMOS in R_T removes the 35 % rise, but with
        the 27 C code held IOUT leaves the 5 % window about 166.7 uA at ff,
-       125 C (+10.71 %), tt, -40 C (-9.83 %) and ss, -40 C (-7.68 %), and a
-       die trimmed at 27 C is sure to stay in it only from 20 C to 35 C.
+       -40 C (-9.23 %) and 125 C (+9.86 %) and at tt, -40 C (-5.66 %), and
+       a die trimmed at 27 C is sure to stay in it only from 20 C to 35 C
+       at ss and tt and from 20 C to 27 C at ff.
      - Covered on the schematic. ``python -m nargen.study.held`` trims
        ``lna_top`` at 27 C and 1.2 V at each corner and holds the code. The
-       die stays within 3.8 to 4.2 mA from -25 C to 50 C over the three
-       corners (ff sets both ends), and the lna_top datasheet (Section 7)
+       die stays within 3.8 to 4.2 mA from 5 C to 65 C over the three
+       corners, and the lna_top datasheet (Section 7)
        states that a die is re-trimmed on I(VDDA) at its operating
        temperature and supply. ``tests/test_held.py`` holds the choice of
        the tolerated range. Open: the hand-over datasheet, pending row
@@ -299,7 +314,8 @@ and its noise test must compare one coil against 4kTR.
 
 The findings R10 to R18 are those of the second round of the design review
 of the plan, made after the bias, sizing and spiral work had landed. R19
-was found in the same review, in the checks of the sizing study. The
+was found in the same review, in the checks of the sizing study, and R20
+in the spiral work. The
 plan was amended for each of them and no requirement was eased. The
 findings are listed in the table below.
 
@@ -432,12 +448,16 @@ findings are listed in the table below.
      - The series R counts TopMetal2, TopMetal1 and the TopVia2 cuts of
        each crossover from the kit's stack figures. The model is held
        within 5 % of a partial-inductance sum over the drawn coil.
-     - ``tests/test_inductor.py`` (R_dc against a sum over the drawn
-       3-turn coil) and ``tests/test_drawn.py`` (the model within 5 % of
+     - ``tests/test_partial.py`` (the sum against closed forms: a square
+       loop by hand, parallel and corner pairs against Grover, a skew pair
+       against a double sum); ``tests/test_inductor.py`` (R_dc against a
+       sum over the drawn 3-turn coil, sheet and via figures against the
+       kit's stack data); ``tests/test_drawn.py`` (the model within 5 % of
        the sum for the six coils of the inductor model datasheet).
      - Fixed. The current-sheet coefficients were fitted to sums over 172
-       drawn coils that exclude the six, which now lie within -0.8 to
-       +3.7 % (inductor model datasheet, Section 6).
+       drawn coils that exclude the six, which now lie within -1.1 to
+       +0.8 % of the sum (``python -m nargen.models.drawn compare``,
+       inductor model datasheet, Section 6).
    * - R18
      - The spiral check took w and s as the narrowest track and gap, so a
        coil with one track 10 % wide passed, and a shield lying on its ring
@@ -451,6 +471,28 @@ findings are listed in the table below.
        w and s just inside and past 2 %, a turn fewer, both side flats of
        the 3-turn coil widened, contacts removed, one strip cut free.
      - Fixed.
+   * - R20
+     - Three smaller faults of the spiral work. The model's 2-turn
+       read-back entry had d = 164 um where ``prim_spiral_2t`` draws
+       160 um. The pending row for ``lna_top`` stated a loss of Q from the
+       closed guard ring that no run made. The model library was a
+       SPICE file named with .lib, which the sign-off reads as Liberty,
+       and stood on a 'tool:' row.
+     - low
+     - The read-back entries are taken from the drawn cells. The ring's
+       loss is computed from its mutual inductance with the coil (the
+       partial-inductance sum) and its resistance from its layers. The
+       library is ``models/inductor2.spice``, which the ``[[rebuilt]]``
+       check compares as text.
+     - ``tests/test_inductor.py`` (read-back coils are the drawn ones,
+       the design coils are those ``lna_top`` places, the committed
+       library equals a fresh generation); ``tests/test_drawn.py`` (the
+       closed ring lowers the Q of the 3-turn coil); item
+       ``rebuilt`` of ``signoff run signoff/lna.toml``.
+     - Fixed. The ring costs L_G 17.6 % and L_S 10.6 % of their Q at
+       5.5 GHz (``python -m nargen.models.drawn report``), and the pending
+       row ``nargen:cell:lna_top`` gives those figures. No 'tool:' row is
+       left for the library.
    * - R19
      - Four sizing and study checks could be wrong without a test failing.
        ``miller.bias_for`` returned about 1.2 V when 4 mA lay outside its
@@ -475,14 +517,17 @@ findings are listed in the table below.
 4. Status
 =========
 
-R3, R8, R14 and R15 are covered, and S3, R12, R17, R18 and R19 are fixed.
-R13 is fixed but for the sigma at the chosen code. R10 and R11 are fixed
-on the schematic of ``lna_top`` and wait for the ``s11`` row after
-extraction. R2 is covered on the schematic, with its ``spec:s21`` entry a
-listed miss. R1, R4 and R5 are
-partly covered: R1 by the trim sizing of ``lna_bias`` and its two rows, R4
-by the per-finger schematics and the sizing study's C_gg comparison, R5 by
-the inductor model and the own extraction of the read-back coils. Every other row, and the
-open part of R1, R4 and R5, is held on ``signoff/pending``, the pending list
-of the sign-off, until the part of the work named in its status column is
-built and its test or run passes.
+R3, R8, R14 and R15 are covered, and S3, R12, R13, R17, R18, R19 and R20
+are fixed. R10 and R11 are fixed on the schematic of ``lna_top`` and wait
+for the ``s11`` row after extraction. R2, R7, R9 and S4 are covered on the
+schematic, R2 with its ``spec:s21`` entry a listed miss and S4 with the
+hand-over datasheet still to be written. R16 is partly covered, with the
+crossings at 1.14 V still to run. R1, R4 and R5 are partly covered: R1 by
+the trim sizing of ``lna_bias``, its two rows and the ``drain_current``
+row on the schematic, R4 by the per-finger schematics and the sizing
+study's C_gg comparison, R5 by the inductor model and the own extraction of
+the read-back coils. R6, S1 and S2 wait for the layout of ``lna_top``.
+Every row not fixed or covered, and the open part of each partly covered
+row, is held on ``signoff/pending``, the pending list of the sign-off,
+until the part of the work named in its status column is built and its
+test or run passes.

@@ -69,8 +69,9 @@ every capacitance at the gate node. The output network comes from
 ``python -m nargen.study.lna design``, which matches the tap at 5.55 GHz
 at tt, 27 C by simulation. The tap supplies the tank capacitance, so no
 separate C_1 is placed. The parts and their values are listed in the table
-below, with coil figures at 5.5 GHz from the inductor model and capacitor
-values at tt.
+below. The coil figures are those at 5.5 GHz and 27 C of ``python -m
+nargen.models.inductor report``, and the capacitor values are the kit
+model's area and edge capacitance at tt (``nargen.sizing.match.cmim_capacitance``).
 
 .. list-table:: Parts
    :header-rows: 1
@@ -304,11 +305,13 @@ over one beat period of 10 ns at a fixed step of 6.25 ps, reads each tone
 and product by a discrete Fourier sum at its own frequency, and prints
 the worse of the two intercepts. The run stops with an error if a step is
 cut inside the window, because a cut step leaves spurs of the tones in
-the IM3 bins. The tones lie 100 MHz apart to keep the window short, and a
-spacing of 10 MHz read 0.24 dB lower at tt, 27 C. At -30 dBm a tone the
-intercept already reads 1.4 dB lower, so the level is kept at -35 dBm.
-These two figures were read on the design before the reference NMOS of
-``lna_bias`` were lengthened (design review R13), and were not read again.
+the IM3 bins. The tones lie 100 MHz apart to keep the window short. A
+spacing of 10 MHz read 0.24 dB lower at tt, 27 C on the design before the
+reference NMOS of ``lna_bias`` were lengthened (design review R13), and
+that figure was not read again. At -30 dBm a tone the intercept already
+reads 1.35 dB lower at tt, 27 C (-8.10 against -6.75 dBm, ``signoff sim
+signoff/lna.toml iip3 --schematic --corner tt --at temp=27 --at
+pin_dbm=-30``), so the level is kept at -35 dBm.
 
 Two figures are compared with hand calculations in ``tests/test_benches.py``.
 A 50 ohm source into a shunt R_B of 500 ohm, with a noiseless gain behind
@@ -324,9 +327,8 @@ into a notch puts the worse product on either side.
 with a second computation. Single tones at 5.5 GHz of -40, -30 and -25 dBm
 give the complex gain G(E) = g0 + g1 E^2 + g2 E^4 against the source
 amplitude E, and E_IIP3^2 = |g0 / g1|. The fit gives -6.30 dBm against the
-bench's -6.75 dBm (the test's two runs, printed once by a script outside
-the repository that calls the test's functions), and the test holds them
-within 1.5 dB. The gain g0
+bench's -6.75 dBm (``pytest -s tests/test_iip3.py -k intercept``, which
+prints both), and the test holds them within 1.5 dB. The gain g0
 agrees with the bench's ``gain_db`` within 0.1 dB, which holds the power
 reference of both.
 
@@ -516,7 +518,9 @@ other benches do.
      - -8.39
 
 The least intercept is -8.48 dBm at ff, 27 C, against at least -10 dBm.
-One run takes 27 to 39 s of one core.
+One point (``signoff sim signoff/lna.toml iip3 --schematic --corner tt --at
+temp=27 -j 1``) took 43 s of wall time on one core, with its netlisting and
+calibration.
 
 Re(Z_in) at 5.5 GHz is read at RFIN, through C_IN and L_G with the
 capacitance of their ends, and lies from 36.4 to 40.4 ohm. The 50.0 ohm of
@@ -534,7 +538,8 @@ of its own (a 28-point band sweep and a 96-point wide sweep) and gives the
 same worst figures. It then adds the capacitance that the layout is
 expected to add (50 fF at the drain, 35.6 fF on RFIN and 3.5 fF on RFOUT
 for the Metal5 plates of C_IN and C_O1) and tunes the tap again (C_O1
-11.3 um, C_O2 13.755 um), which gives S11 of -11.52 dB, S21 of 14.04 dB,
+11.3 um, C_O2 13.755 um, against 13.73 um for the drain's 50 fF alone in
+the table of load coils), which gives S11 of -11.52 dB, S21 of 14.04 dB,
 mu of 1.047 and NF of 2.41 dB at the worst points. The layout will set the
 tap from its own extraction.
 
@@ -737,7 +742,8 @@ Temperature and supply were not moved together.
 
 The held range over temperature is narrower at the cold end than before
 the reference's NMOS were lengthened from 2/1 um to 4/2 um (-25 C to 50 C
-over the three corners, from the same command on the earlier design): the
+over the three corners, from the same command on the earlier design of
+commit 3b2fc15): the
 longer devices cut the mismatch of IOUT (lna_bias datasheet, Section 3)
 and move its temperature drift at a held code. The re-trim rule above does
 not depend on that drift.

@@ -130,8 +130,10 @@ them. rfmode = 0 leaves out half of M1's gate resistance and 19 fF of its
 input capacitance, and gives an NF_min 0.18 dB lower than the card that
 models the device at 5.5 GHz. Magic writes the devices with pre_layout = 0
 and no rfmode, so the project's own extraction of ``lna_top`` must add
-rfmode=1 to the instances of M1 and M2. The replica MB and the bias
-transistors carry only DC, and rfmode does not move V_GS at 4.0 mA.
+rfmode=1 to the instances of M1 and M2. The replica MB and its cascode
+take the same card at rfmode = 1, so that MB and M1 share one model and one
+mismatch set. They carry only DC, and rfmode does not move V_GS at 4.0 mA.
+The transistors of ``lna_bias`` use the plain card.
 
 The two settings at tt, 27 C are compared in the table below
 (``python -m nargen.sizing.match rfmode``). Re(Z_in) and C_in are those of
