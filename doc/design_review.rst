@@ -403,10 +403,11 @@ findings are listed in the table below.
        ``tests/test_calibration.py`` holds the bisection equal to a full
        16-code sweep with the target in each of the 15 intervals, at
        unequal distances in both orders, beyond both end codes, and with a
-       failed operating point. The whole ``signoff run signoff/lna.toml
-       -j 2`` with its faults and the iip3 bench took 23.0 minutes (44
-       CPU-minutes) against the plan's 40, and ``.ci/run`` prints each
-       stage's time.
+       failed operating point. The whole ``signoff run -j 2
+       signoff/lna.toml`` with its faults and the iip3 bench, on a clone
+       at commit 7894f6b pinned to two cores, took 19.0 minutes of wall
+       time (37 CPU-minutes; spec 970 s, faults 170 s) against the plan's
+       40, and ``.ci/run`` prints each stage's time.
    * - R15
      - ngspice holds the 50 ohm source at the circuit temperature, so three
        common forms of NF gave 2.44, 1.90 and 3.28 dB for one circuit.

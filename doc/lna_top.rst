@@ -549,7 +549,8 @@ tap from its own extraction.
 
 Three faults of ``lna_top`` are planted by ``signoff run`` as patches in
 ``tests/faults/`` applied to a copy of the project. Each is listed in the
-table below with its result in that run.
+table below with its result in ``signoff run -j 2 signoff/lna.toml`` on a
+clone at commit 7894f6b.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -574,8 +575,10 @@ table below with its result in that run.
 With M1 at half width the ratio to MB falls to 12, so the trim runs out at
 code 15 at every point and M1 carries 2.6 to 3.9 mA. S21 stays above the row's 12 dB,
 so ``spec:s21`` can't catch the fault, and the gain of the design is not
-lowered to catch it. The ``m1_half_width_s21`` entry also cannot run until
-``spec:s21`` passes, which waits for the layout. With the mirror at 1:2
+lowered to catch it. In that run ``signoff run`` printed for this entry
+that ``spec:s21`` fails without the fault too, since the row waits for
+the layout, and asked for the entry to stay on the pending list until the
+row passes; the figures below show that it would stay uncaught then. With the mirror at 1:2
 the trim reaches code 0 at six points and still leaves I(VDDA) above
 4.2 mA at each of them. The figures under each fault at the nine points
 are given in the table below. Those of M1 at half width come from
