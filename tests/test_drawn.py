@@ -11,7 +11,6 @@ from nargen import kit
 from nargen.blocks.cell_spiral import SpiralCell
 from nargen.models import drawn, partial
 from nargen.models import inductor as ind
-from nargen.primitives.spiral import Spiral
 
 UM = 1e-6
 
@@ -22,11 +21,6 @@ SUM_TOLERANCE = 0.05
 
 def nearly(expected, rel):
     return pytest.approx(expected, rel=rel, abs=0)
-
-
-def device_of(coil):
-    return Spiral(w=round(coil.w / UM, 4), s=round(coil.s / UM, 4),
-                  d=round(coil.d / UM, 4), nr_r=coil.nr_r)
 
 
 def drawn_layout(device):
@@ -88,7 +82,7 @@ def test_one_lane_is_the_filament_sum():
 
 @pytest.mark.parametrize("name", sorted(ind.COILS))
 def test_lanes_have_converged(name):
-    tracks = path_of(device_of(ind.COILS[name]))
+    tracks = path_of(drawn.device_of(ind.COILS[name]))
     five = drawn.path_inductance(tracks, 5)
     assert drawn.path_inductance(tracks, 9) == nearly(five, 0.002)
 
@@ -119,7 +113,7 @@ def test_cell_without_marker_fails():
 @pytest.mark.parametrize("name", sorted(ind.COILS))
 def test_model_within_five_percent_of_the_drawn_sum(name):
     coil = ind.COILS[name]
-    total = drawn.drawn_inductance(device_of(coil))
+    total = drawn.drawn_inductance(drawn.device_of(coil))
     assert abs(ind.inductance(coil) / total - 1) <= SUM_TOLERANCE
 
 
@@ -127,7 +121,7 @@ def test_paper_coefficients_miss_the_one_turn_coil():
     """The paper's octagonal current sheet reads 12 % above the sum for the
     one-turn read-back coil, which the fitted coefficients mend."""
     coil = ind.COILS["readback_1"]
-    total = drawn.drawn_inductance(device_of(coil))
+    total = drawn.drawn_inductance(drawn.device_of(coil))
     paper = ind.inductance(coil, drawn.PAPER_SHEET_C)
     assert paper / total - 1 > SUM_TOLERANCE
 
@@ -150,7 +144,7 @@ def test_fit_leaves_out_the_coils_it_is_held_to():
     fitted = {(device.w, device.s, device.d, device.nr_r)
               for device in drawn.fit_coils()}
     for coil in ind.COILS.values():
-        device = device_of(coil)
+        device = drawn.device_of(coil)
         assert (device.w, device.s, device.d, device.nr_r) not in fitted
 
 
@@ -188,7 +182,7 @@ def test_compare_prints_every_coil(capsys):
             (coil.w / UM, coil.s / UM, coil.d / UM, coil.nr_r), abs=1e-3)
         assert sheet == pytest.approx(ind.inductance(coil) * 1e9, abs=5e-4)
         assert r_dc == pytest.approx(ind.dc_resistance(coil), abs=5e-4)
-        drawn_sum = drawn.drawn_inductance(device_of(coil))
+        drawn_sum = drawn.drawn_inductance(drawn.device_of(coil))
         assert total == pytest.approx(drawn_sum * 1e9, abs=5e-4)
         assert to_sum == pytest.approx(
             (ind.inductance(coil) / drawn_sum - 1) * 100, abs=0.05)

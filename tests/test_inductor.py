@@ -563,3 +563,19 @@ def test_temper_resistor_needs_noisy_flag():
     current = math.sqrt(4 * ind.BOLTZMANN * 300.15 / resistance)
     assert run.figures["bare"] == 0.0
     assert run.figures["flagged"] == nearly(current, 1e-4)
+
+
+def test_report_prints_every_section(capsys):
+    """The report runs to its end; its one-face figure is the model's own
+    R at the band over R_dc for a coil without crossovers."""
+    coil = ind.COILS["L_S"]
+    assert ind.crossovers(coil) == 0
+    ind.report({"L_S": coil})
+    out = capsys.readouterr().out
+    for title in ("Inductance,", "Crossovers, ends and series R",
+                  "skin depth", "T/H of the fringe term"):
+        assert title in out, f"no {title!r} section"
+    one_face = float(out.split("R over R_dc ")[1].split()[0])
+    assert one_face == pytest.approx(
+        ind.resistance(coil, ind.F_BAND) / ind.resistance(coil, None),
+        abs=0.005)

@@ -547,7 +547,8 @@ def fit():
 # Report
 # ---------------------------------------------------------------------------
 
-def _device_of(coil):
+def device_of(coil):
+    """The spiral primitive that draws a model coil, sizes in um."""
     return spiral.Spiral(w=round(coil.w * 1e6, 4), s=round(coil.s * 1e6, 4),
                          d=round(coil.d * 1e6, 4), nr_r=coil.nr_r)
 
@@ -558,7 +559,7 @@ def report():
           f"{'sheet':>6} {'sum':>6} {'diff':>6} {'Wheeler':>7} "
           f"{'paper':>6} {'Q':>5} {'Q ring':>6} {'change':>6}")
     for name, coil in model.COILS.items():
-        device = _device_of(coil)
+        device = device_of(coil)
         layout = kdb.Layout()
         layout.dbu = kit.DBU_UM
         read, = check.read_layout(layout, device.layout(layout))
@@ -593,7 +594,7 @@ def compare(coils=None):
         if not isinstance(coil, model.Coil):
             raise kit.ParameterError(f"coil {name} is {coil!r}, not a Coil")
         sheet = model.inductance(coil)
-        total = drawn_inductance(_device_of(coil))
+        total = drawn_inductance(device_of(coil))
         wheeler = model.wheeler_inductance(coil)
         rows.append((name, coil, sheet, model.dc_resistance(coil), total,
                      wheeler))

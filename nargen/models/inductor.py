@@ -287,7 +287,7 @@ def _track(rho, length, width, thickness, f):
     if f is None:
         return rho * length / (width * thickness)
     check_positive("frequency", f)
-    depth = math.sqrt(rho / (math.pi * f * MU0))
+    depth = skin_depth(f, metal_resistivity=rho)
     effective = depth * (1 - math.exp(-thickness / depth))
     return rho * length / (width * effective)
 
@@ -748,7 +748,9 @@ def report(coils=COILS):
     # form only to bound the error of the skin-depth form.
     print()
     depth = skin_depth(F_BAND)
-    one_face = THICKNESS / depth / (1 - math.exp(-THICKNESS / depth))
+    rho = resistivity(27.0)
+    one_face = (_track(rho, 1.0, 1.0, THICKNESS, F_BAND)
+                / _track(rho, 1.0, 1.0, THICKNESS, None))
     both_faces = (THICKNESS / (2 * depth)
                   / (1 - math.exp(-THICKNESS / (2 * depth))))
     print(f"TopMetal2 track at {F_BAND / 1e9:g} GHz, 27 C: skin depth "

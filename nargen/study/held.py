@@ -28,7 +28,7 @@ LIMITS = trim.LIMITS
 TRIM_AGREEMENT = 1e-4
 
 # ngspice runs at once, as the trim study takes them
-JOBS = max(1, trim.JOBS)
+JOBS = trim.JOBS
 
 
 # ---------------------------------------------------------------------------

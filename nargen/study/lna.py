@@ -56,7 +56,7 @@ S22_LIMIT_DB    = -8.0
 SUPPLY_LIMIT_MA = 6.0
 
 # ngspice runs at once, as the trim study takes them
-JOBS = max(1, trim.JOBS)
+JOBS = trim.JOBS
 
 
 # ---------------------------------------------------------------------------

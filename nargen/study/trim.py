@@ -5,7 +5,6 @@
 import argparse
 import io
 import math
-import os
 import re
 import sys
 import tempfile
@@ -41,7 +40,8 @@ MB_SIGMA = 0.050
 SPAN_MARGIN = 1.1
 STEP_LIMIT_PCT = 9.5
 
-JOBS = int(os.environ.get("NARGEN_JOBS", "2"))
+# ngspice runs at once, from NARGEN_JOBS as the replica study reads it
+JOBS = replica.JOBS
 
 # Held-code sweep (second review, case 4): a die is trimmed once, at 27 C,
 # and keeps its code while it warms or cools. M1 copies IOUT, so the
@@ -103,7 +103,7 @@ def dac_table(points=runner.POINTS, **variant):
                                   want=("step_min_pct", "step_max_pct"))
             return point, codes(run)
 
-        with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        with ThreadPoolExecutor(JOBS) as pool:
             return dict(pool.map(one, points))
 
 
@@ -122,7 +122,7 @@ def dac_mismatch(samples=replica.SAMPLES, first=replica.FIRST_SEED,
             return codes(runner.simulate(DAC, netlist, corner, temp,
                                          seed=seed))
 
-        with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        with ThreadPoolExecutor(JOBS) as pool:
             return list(pool.map(one, range(first, first + samples)))
 
 
@@ -138,7 +138,7 @@ def supply_table(points=runner.POINTS, supplies=SUPPLIES, **variant):
             return (corner, temp, supply), codes(run)
 
         jobs = [(point, supply) for point in points for supply in supplies]
-        with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        with ThreadPoolExecutor(JOBS) as pool:
             return dict(pool.map(one, jobs))
 
 
@@ -279,7 +279,7 @@ def check_sizing(table):
 def targets(points=runner.POINTS):
     """IOUT in uA that gives M1 its 4.0 mA at each point, from the
     replica's simulated I_D1 / IOUT."""
-    with ThreadPoolExecutor(max(1, JOBS)) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         return dict(pool.map(lambda at: (at, 1e6 * replica.target_iout(
             replica.point(*at)["ratio"])), points))
 
