@@ -1,4 +1,4 @@
-* lna_bias: start-up from a 1 us supply ramp at codes 0 and 15
+* startup.sp   lna_bias start-up from a 1 us supply ramp, codes 0 and 15
 * ---------------------------------------------------------------------------
 * Each code is first solved as an operating point with the loop's nodes set
 * near their running values. The transient then ramps VDDB from 0 and
@@ -7,7 +7,8 @@
 * start-up branch current at the end of the window as a share of I_REF.
 * Replicas of the weak PMOS stack, the kick device and MN1 sit on the DUT's
 * own node voltages to read those currents; their sizes must equal the
-* schematic's (tests/test_lna_bias.py holds them).
+* schematic's (tests/test_lna_bias.py holds them). vdd comes from the
+* header that the sign-off or nargen.study.runner puts in front.
 * ---------------------------------------------------------------------------
 
 .param vreplica = 0.65
@@ -21,6 +22,11 @@ Vout  iout   vss  {vreplica}
 Xdut  vddb vss trim trim trim trim iout lna_bias
 
 .nodeset v(xdut.n1)=0.65 v(xdut.n2)=0.55
+
+* The operating point ends in gmin stepping anyway, and a 100 ns step
+* resolves the settling of about 1 us on the RC extraction in a seventh of
+* the time of 10 ns.
+.option noopiter
 
 * start-up branch replicas
 Eweak  rweak  0   xdut.kick 0 1
@@ -49,7 +55,7 @@ foreach bit 0 1
   reset
   op
   set target = $&i(vout)
-  tran 10n 30u
+  tran 100n 30u
   let code = 15 * $bit
   let error = abs(i(vout) / $target - 1)
   let last = length(error) - 1

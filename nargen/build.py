@@ -15,19 +15,21 @@ from nargen.blocks.cell_cmim_array import CmimCell
 from nargen.blocks.cell_diff_pair import DiffPairCell
 from nargen.blocks.cell_rppd_array import RppdCell
 from nargen.blocks.cell_spiral import SpiralCell
+from nargen.blocks.cell_switch_stack import SwitchStackCell
 from nargen.blocks.primitive_cells import RfNmosCell
 
 BLOCKS = {
-    "bias_mirror":     bias_mirror,
-    "lna_bias":        lna_bias,
-    "lna_top":         lna_top,
-    "prim_cmim_array": CmimCell(),
-    "prim_diff_pair":  DiffPairCell(),
-    "prim_rf_nmos":    RfNmosCell(),
-    "prim_rppd_array": RppdCell(),
-    "prim_spiral_1t":  SpiralCell(1),
-    "prim_spiral_2t":  SpiralCell(2),
-    "prim_spiral_3t":  SpiralCell(3),
+    "bias_mirror":       bias_mirror,
+    "lna_bias":          lna_bias,
+    "lna_top":           lna_top,
+    "prim_cmim_array":   CmimCell(),
+    "prim_diff_pair":    DiffPairCell(),
+    "prim_rf_nmos":      RfNmosCell(),
+    "prim_rppd_array":   RppdCell(),
+    "prim_spiral_1t":    SpiralCell(1),
+    "prim_spiral_2t":    SpiralCell(2),
+    "prim_spiral_3t":    SpiralCell(3),
+    "prim_switch_stack": SwitchStackCell(),
 }
 
 

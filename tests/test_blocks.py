@@ -10,18 +10,19 @@ from nargen.blocks import bias_mirror
 
 PORTS = ["VDD", "VSS", "IIN", "IOUT"]
 BLOCK_PORTS = {
-    "bias_mirror":     PORTS,
-    "lna_bias":        ["VDDB", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
-                        "IOUT"],
-    "lna_top":         ["RFIN", "RFOUT", "VDDA", "VDDB", "VSS", "TRIM0",
-                        "TRIM1", "TRIM2", "TRIM3"],
-    "prim_diff_pair":  ["DA", "DB", "GA", "GB", "S", "VSS"],
-    "prim_rf_nmos":    ["D", "G", "S", "VSS"],
-    "prim_rppd_array": ["T0", "T1", "T2", "T3", "T4", "VSS"],
-    "prim_cmim_array": ["TOP", "BOT", "VSS"],
-    "prim_spiral_1t":  ["LA", "LB", "VSS"],
-    "prim_spiral_2t":  ["LA", "LB", "VSS"],
-    "prim_spiral_3t":  ["LA", "LB", "VSS"],
+    "bias_mirror":       PORTS,
+    "lna_bias":          ["VDDB", "VSS", "TRIM0", "TRIM1", "TRIM2",
+                          "TRIM3", "IOUT"],
+    "lna_top":           ["RFIN", "RFOUT", "VDDA", "VDDB", "VSS", "TRIM0",
+                          "TRIM1", "TRIM2", "TRIM3"],
+    "prim_diff_pair":    ["DA", "DB", "GA", "GB", "S", "VSS"],
+    "prim_rf_nmos":      ["D", "G", "S", "VSS"],
+    "prim_rppd_array":   ["T0", "T1", "T2", "T3", "T4", "VSS"],
+    "prim_cmim_array":   ["TOP", "BOT", "VSS"],
+    "prim_spiral_1t":    ["LA", "LB", "VSS"],
+    "prim_spiral_2t":    ["LA", "LB", "VSS"],
+    "prim_spiral_3t":    ["LA", "LB", "VSS"],
+    "prim_switch_stack": ["T0", "T1", "T2", "T3", "G1", "G2", "G3", "VSS"],
 }
 # Ports labelled more than once: lna_top's VSS on the bus along the bottom
 # edge and on the strap beside RFIN

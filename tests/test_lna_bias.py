@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from nargen import kit
-from nargen.blocks import lna_bias
+from nargen.blocks import bias_layout, lna_bias
 from nargen.kit import RULE
 from nargen.primitives.rf_transistor import RfTransistor
 
@@ -58,12 +58,24 @@ def test_decoder_is_a_thermometer(code):
 
 
 def test_each_segment_has_its_switch():
+    """Switch k of the stack shorts segment k of the string, between the
+    joints t(k-1) and t(k), and its gate is decoder output s(k)."""
     parts = {part.name: part for part in lna_bias.parts().parts}
+    string, stack = parts["rseg"], parts["sw"]
     for k in range(1, 16):
-        switch = parts[f"sw{k}"]
-        assert switch.nets["g"] == f"s{k}"
-        assert {switch.nets["d"], switch.nets["s"]} == {f"t{k - 1}",
-                                                       f"t{k}"}
+        assert stack.nets[f"g{k}"] == f"s{k}"
+    for node in range(16):
+        assert stack.nets[f"t{node}"] == string.nets[f"t{node}"]
+    assert stack.primitive.switches == len(lna_bias.SEGMENT_OHM)
+
+
+def test_triode_fingers_share_their_nets():
+    parts = {part.name: part for part in lna_bias.parts().parts}
+    triodes = [part for name, part in parts.items()
+               if name.startswith("mt")]
+    assert len(triodes) == lna_bias.TRIODE_FINGERS
+    assert all(part.nets == {"t0": "t15", "t1": "VSS", "g1": "VDDB",
+                             "b": "VSS"} for part in triodes)
 
 
 def test_stuck_bit_breaks_the_thermometer():
@@ -140,20 +152,21 @@ def drawn(layout):
 
 
 def row_of(region):
-    return next(index for index, row in enumerate(lna_bias.ROWS)
-                for _, names in row if region in names)
+    return next(index for index, row in enumerate(bias_layout.DECODER_ROWS)
+                if region in row)
 
 
-def test_block_at_most_three_to_one(drawn):
+def test_block_within_the_folded_outline(drawn):
     box = drawn[0].dbbox()
     assert (box.left, box.bottom) == (0, 0)
     assert max(box.width(), box.height()) <= 3 * min(box.width(),
                                                      box.height())
-    assert box.width() <= 320
+    assert box.width() <= 219.03
+    assert box.height() <= 142.355
 
 
 def test_ports_labelled_once_on_metal3_at_the_top(drawn, region):
-    top, pads = drawn
+    top, pads = drawn[:2]
     edge = top.dbbox().top
     metal = region(top, kit.METAL3)
     index = top.layout().layer(*kit.METAL3_PIN)
@@ -168,8 +181,14 @@ def test_ports_labelled_once_on_metal3_at_the_top(drawn, region):
         assert [polygon.bbox() for polygon in under.each()] == [pad], text
 
 
+def test_pads_keep_the_port_order(drawn):
+    pads = drawn[1]
+    xs = [pads[port][0] for port in lna_bias.PORTS]
+    assert xs == sorted(xs)
+
+
 def test_nothing_else_on_metal3_by_the_pads(drawn, region):
-    top, pads = drawn
+    top, pads = drawn[:2]
     box = top.dbbox()
     low = min(pad[1] for pad in pads.values()) - RULE["m3_space"]
     band = kdb.Region(kdb.Box(0, kit.um(low), kit.um(box.right),
@@ -181,13 +200,34 @@ def test_nothing_else_on_metal3_by_the_pads(drawn, region):
     assert (found ^ drawn_pads).is_empty()
 
 
-def test_every_part_has_a_row():
+# nets that carry DC, each wired on its own straps
+DC_NETS = ({"VDDB", "VSS", "IOUT", "n1", "n2", "ncopy", "nr", "kick"}
+           | {f"t{node}" for node in range(16)}
+           | {f"su{index}" for index in range(5)})
+
+
+def test_channels_carry_only_logic_nets(drawn):
+    routed = drawn[2]
+    logic = {net for part in lna_bias.parts().parts
+             if part.group == "logic" for net in part.nets.values()}
+    assert routed
+    assert not routed & DC_NETS
+    assert routed <= logic | {f"s{k}" for k in range(1, 16)}
+
+
+def test_every_logic_part_has_a_row_and_every_other_a_block():
+    blocks = {"core", "trim", "startup", "mirror", "decap"}
     for part in lna_bias.parts().parts:
-        row_of(lna_bias._region_of(part))
+        region = bias_layout.region_of(part)
+        if part.group == "logic":
+            row_of(region)
+        else:
+            assert region in blocks
 
 
 def test_region_left_out_refused(monkeypatch):
-    monkeypatch.setattr(lna_bias, "ROWS", lna_bias.ROWS[:-1])
+    monkeypatch.setattr(bias_layout, "DECODER_ROWS",
+                        bias_layout.DECODER_ROWS[:-1])
     with pytest.raises(ValueError, match="regions in no row"):
         lna_bias.draw_block(kit.new_layout())
 
@@ -196,15 +236,15 @@ def test_region_left_out_refused(monkeypatch):
     ("lo1n_na", "logic_n_1"),
     ("hi3_p",   "logic_p_1"),
     ("s2_n",    "logic_n_1"),
-    ("s3n_pa",  "logic_p_2"),
-    ("s8_n",    "logic_n_2"),
-    ("s9n_pc",  "logic_p_3"),
-    ("s15_n",   "logic_n_3"),
+    ("s6n_pa",  "logic_p_1"),
+    ("s7_n",    "logic_n_2"),
+    ("s9n_pc",  "logic_p_2"),
+    ("s15_n",   "logic_n_2"),
 ])
 def test_decoder_rows_split_at_their_codes(name, region):
     part = next(part for part in lna_bias.parts().parts
                 if part.name == name)
-    assert lna_bias._region_of(part) == region
+    assert bias_layout.region_of(part) == region
 
 
 def test_each_gate_in_one_row():
@@ -213,13 +253,14 @@ def test_each_gate_in_one_row():
         if part.group == "logic":
             gate = part.name.rsplit("_", 1)[0]
             rows.setdefault(gate, set()).add(
-                row_of(lna_bias._region_of(part)))
+                row_of(bias_layout.region_of(part)))
     assert all(len(found) == 1 for found in rows.values()), rows
 
 
-@pytest.mark.parametrize("names", [("mn1", "mn2", "mn3"),
-                                   ("r0", "rseg", "mt")])
+@pytest.mark.parametrize("names", [("mn1", "mn2", "mn3", "mn_dummy0",
+                                    "mn_dummy1"),
+                                   ("r0", "rseg", "sw", "mt0", "mt1")])
 def test_matched_parts_share_a_region(names):
     parts = {part.name: part for part in lna_bias.parts().parts}
-    regions = {lna_bias._region_of(parts[name]) for name in names}
+    regions = {bias_layout.region_of(parts[name]) for name in names}
     assert len(regions) == 1
