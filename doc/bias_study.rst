@@ -59,8 +59,11 @@ instance per finger.
    * - MN3, copy into ``bias_mirror``
      - sg13_lv_nmos
      - 4 fingers of 4/2 um (twice MN1)
+   * - Dummies of the NMOS core
+     - sg13_lv_nmos, every terminal on VSS
+     - 1 finger of 4/2 um at each end of the row
    * - R0
-     - rppd, 2 um wide
+     - rppd, 8 um wide
      - 198.2 ohm
    * - Trim segments 1 to 15
      - rppd, 8 um wide
@@ -68,10 +71,10 @@ instance per finger.
        107.4, 101.7, 96.7, 92.0, 87.8, 84.3 ohm
    * - Triode part of R_T
      - sg13_lv_nmos, gate on VDDB
-     - 2 fingers of 1/0.5 um
+     - 2 fingers of 1/0.5 um, one at each end of net t15
    * - Trim switches
-     - sg13_lv_nmos
-     - 8 fingers of 5/0.13 um each
+     - sg13_lv_nmos, one stack on shared diffusion
+     - 8 fingers of 5/0.13 um each, one finger in each of 8 rows
    * - Thermometer decoder
      - static CMOS gates
      - 120 transistors, 60 NMOS of 1/0.13 um and 60 PMOS of 2/0.13 um
@@ -462,18 +465,27 @@ current is read through replicas of the stack and of the kick device, and
 I_REF through a replica of MN1, each driven by the DUT's own node voltages.
 ``tests/test_lna_bias.py`` holds the replica sizes to the schematic's.
 
+Both bias benches were shortened on the RC extraction, where one run of
+each had taken about 150 s and 350 s. The dac bench sets the codes by
+``alter`` on the trim sources without ``reset``, so one die serves all 16
+codes, and both benches skip the plain Newton attempt that every
+operating point of the reference follows with gmin stepping anyway
+(``.option noopiter``). The startup bench steps at most 100 ns in place of
+10 ns. At tt, 27 C on the RC extraction a dac run then took 38 s, with
+every current equal to the printed digits, and a startup run at tt, -40 C
+took 40 s, with settling times within 0.03 us of the 10 ns run.
+
 
 7. Sign-off results
 ===================
 
-``signoff run signoff/lna.toml`` judges the four rows on the netlist that
-Magic extracts from the layout. The worst figures of the folded layout of
-Section 8 are given in the table below, from ``signoff sim signoff/lna.toml
-dac -j 2`` and ``signoff sim signoff/lna.toml startup -j 2`` on the
-extracted netlist. The single-row layout before it gave the same dac
-figures, a settling time of 0.989 us and a branch share of 0.718 %.
+``signoff run signoff/lna.toml`` judges the four rows on Magic's RC
+extraction of the layout of Section 8 (``parasitics = "rc"``). The worst
+figures at the nine points are given in the table below, from the
+sign-off's dac and startup runs of ``signoff run signoff/lna.toml`` at
+commit 8d033a3.
 
-.. list-table:: Rows after extraction
+.. list-table:: Rows after RC extraction
    :header-rows: 1
 
    * - Row
@@ -482,72 +494,332 @@ figures, a settling time of 0.989 us and a branch share of 0.718 %.
      - Point
    * - calibration (dac.step_min_pct)
      - at least 1 %
-     - 3.661 %
+     - 3.814 %
      - ff, 125 C
    * - calibration_resolution (dac.step_max_pct)
      - at most 10 %
-     - 9.406 %
+     - 9.679 %
      - ss, -40 C
    * - startup (startup.settle_us)
      - at most 20 us
-     - 1.049 us
+     - 1.554 us
      - ss, -40 C
    * - startup_off (startup.branch_pct)
      - at most 1 %
-     - 0.717 %
+     - 0.724 %
      - ss, -40 C
 
+The largest step is 0.27 % above the schematic's 9.41 % at ss, -40 C,
+because code 15 reaches the triode finger at the stack directly while
+code 14 reaches it over the t15 tap, so the last step gains a little.
 With TRIM2 tied to VSS inside the decoder (the planted fault
 ``trim_bit_stuck``), code 4 falls back to code 0 and the smallest step is
--23.6 % at ss, -40 C in the fault's run of ``signoff run
-signoff/lna.toml``, so spec:calibration fails as it must.
+-23.49 % at ss, -40 C in the same run, so spec:calibration fails as it
+must.
+
+The output current at tt, 27 C is given at every code in the table below,
+on the schematic, on the C-only extraction that the sign-off made before
+and on the RC extraction. The figures come from ``signoff sim CONFIG dac
+--corner tt --at temp=27``, with ``--schematic`` for the first column and
+with a copy of ``signoff/lna.toml`` without ``parasitics`` on ``lna_bias``
+for the second.
+
+.. list-table:: IOUT at tt, 27 C (uA)
+   :header-rows: 1
+
+   * - Code
+     - Schematic
+     - C-only extraction
+     - RC extraction
+     - RC against schematic
+   * - 0
+     - 91.406
+     - 91.406
+     - 90.512
+     - -0.98 %
+   * - 1
+     - 99.118
+     - 99.118
+     - 98.060
+     - -1.07 %
+   * - 2
+     - 107.405
+     - 107.406
+     - 106.212
+     - -1.11 %
+   * - 3
+     - 116.296
+     - 116.296
+     - 114.965
+     - -1.14 %
+   * - 4
+     - 125.812
+     - 125.812
+     - 124.316
+     - -1.19 %
+   * - 5
+     - 136.002
+     - 136.002
+     - 134.335
+     - -1.23 %
+   * - 6
+     - 146.871
+     - 146.871
+     - 145.000
+     - -1.27 %
+   * - 7
+     - 158.434
+     - 158.434
+     - 156.345
+     - -1.32 %
+   * - 8
+     - 170.744
+     - 170.744
+     - 168.442
+     - -1.35 %
+   * - 9
+     - 183.786
+     - 183.786
+     - 181.280
+     - -1.36 %
+   * - 10
+     - 197.581
+     - 197.581
+     - 194.825
+     - -1.39 %
+   * - 11
+     - 212.125
+     - 212.125
+     - 209.120
+     - -1.42 %
+   * - 12
+     - 227.439
+     - 227.439
+     - 224.151
+     - -1.45 %
+   * - 13
+     - 243.476
+     - 243.477
+     - 239.901
+     - -1.47 %
+   * - 14
+     - 260.196
+     - 260.196
+     - 256.298
+     - -1.50 %
+   * - 15
+     - 277.599
+     - 277.599
+     - 274.040
+     - -1.28 %
+
+The span, code 15 over code 0, is 3.0370 on the schematic and 3.0277 on
+the RC extraction, 0.31 % less. The first RC extraction of the earlier
+folded layout read 72.83, 100.19 and 127.18 uA at codes 0, 8 and 15, 20 to
+54 % low, because each tap reached its switch over 170 to 257 ohm of
+channel and spine.
+
+Shorting groups of the RC netlist's resistors at tt, 27 C shows where the
+rest goes. With every wire resistor shorted the extraction reads 0.13 % to
+0.83 % above the schematic, from the devices as drawn. The share of each
+group is given in the table below, as the fall of IOUT when only that
+group keeps its resistors, at codes 0, 8, 14 and 15. The figures come
+from runs of the sign-off's dac deck on copies of the RC netlist of commit
+8d033a3 with the other resistors set to 0.01 ohm; the edited copies are
+not kept.
+
+.. list-table:: Fall of IOUT by net group at tt, 27 C
+   :header-rows: 1
+
+   * - Group
+     - Code 0
+     - Code 8
+     - Code 14
+     - Code 15
+   * - string joints and taps, t1 to t14
+     - 1.06 %
+     - 1.02 %
+     - 0.35 %
+     - 0.05 %
+   * - end nets t0 and t15
+     - 0.40 %
+     - 0.42 %
+     - 0.52 %
+     - 0.45 %
+   * - nr
+     - 0.15 %
+     - 0.23 %
+     - 0.28 %
+     - 0.28 %
+   * - VDDB
+     - 0.08 %
+     - 0.15 %
+     - 0.24 %
+     - 0.26 %
+   * - VSS
+     - 0.11 %
+     - 0.19 %
+     - 0.30 %
+     - 0.32 %
+
+The joints cost most at the low codes, where the current passes every
+joint of the string; most of each joint is the contact bar of the two
+rppd heads, which Magic counts on top of the end resistance of the kit's
+model. The end nets hold the contacts of the triode's 1 um fingers, and
+the supplies carry about six times I_REF through their pads.
+
+The span of the RC extraction at each of the nine points is given in the
+table below, from the same sign-off run, against the 2.145 that the trim
+needs (Section 4).
+
+.. list-table:: Span after RC extraction
+   :header-rows: 1
+
+   * - Point
+     - Code 0 (uA)
+     - Code 15 (uA)
+     - Span
+   * - tt, -40 C
+     - 77.419
+     - 286.148
+     - 3.696
+   * - tt, 27 C
+     - 90.512
+     - 274.040
+     - 3.028
+   * - tt, 125 C
+     - 108.462
+     - 244.572
+     - 2.255
+   * - ss, -40 C
+     - 65.946
+     - 251.861
+     - 3.819
+   * - ss, 27 C
+     - 77.774
+     - 240.775
+     - 3.096
+   * - ss, 125 C
+     - 93.890
+     - 214.648
+     - 2.286
+   * - ff, -40 C
+     - 90.501
+     - 317.002
+     - 3.503
+   * - ff, 27 C
+     - 104.894
+     - 304.260
+     - 2.901
+   * - ff, 125 C
+     - 124.869
+     - 273.538
+     - 2.191
+
+Every span is above 2.145, and the least, 2.191 at ff, 125 C, equals the
+schematic's to its printed digits.
+
+The resistance in series with R_T at code 15 is read from the RC netlist
+by ``python -m nargen.checks.trim_wiring NETLIST``, net by net from one
+device's terminals to the next: MN2's sources to R0 (nr), R0 to the first
+switch (t0), each switch to the next (t1 to t14) and the last switch to
+the triode (t15). On the extraction of commit 8d033a3 it reads 3.073 ohm
+on nr, 1.136 ohm on t0, nothing between the switches, which share their
+diffusion, and 3.760 ohm on t15, 7.97 ohm in all. The bound is 11 ohm:
+IOUT follows R_T to about the -1.2 power and R_T is about 1364 ohm at
+code 15, so 11 ohm costs about 1 % of IOUT there. The sums include each
+device's own contacts as Magic draws them. ``tests/test_trim_wiring.py``
+extracts the built block and holds the sum under the bound, with netlists
+just inside and just past it and garbled netlists that must fail. It also
+compares Magic's resistance of one strap with a hand figure: a Metal1
+strap 20.44 um long and 0.5 um wide between the heads of two rppd bars of
+2 um reads 10.22 ohm, against 9.50 ohm for 40.9 squares at 0.110 ohm and
+one 15 ohm poly contact counted as six Cont squares in each head.
 
 
 8. Layout
 =========
 
-The parts are placed in five rows, each with a Metal3 channel above it.
-The rows are listed from the bottom up in the table below.
+The block is drawn in three parts from the bottom up: the decoder in two
+rows, the trim region, and the upper row, with the ports on the top edge.
+Every wire that carries DC is a plate or a strap of its own, and the
+Metal3 channels carry only the decoder's nets and the gates of the
+switches. The parts are listed in the table below.
 
-.. list-table:: Rows of the layout
+.. list-table:: Parts of the layout
    :header-rows: 1
 
-   * - Row
-     - Parts
+   * - Part
+     - Contents
      - Rings
-   * - 1
-     - R0, the trim string and the triode NMOS
-     - ptap
-   * - 2
-     - the 15 trim switches and the decoder gates of the two-bit
-       thermometers and codes 1 and 2
+   * - Decoder rows 1 and 2
+     - the NMOS and the PMOS of the decoder gates of codes 1 to 6 with
+       the two-bit thermometers, and of codes 7 to 15, each row with its
+       channel above; supply sources go straight down to their own ring
      - ptap for the NMOS, ntap for the PMOS
-   * - 3
-     - MN1, MN2 and MN3, the start-up NMOS, the PMOS pair and the decoder
-       gates of codes 3 to 8
-     - ptap for the NMOS, ntap for the PMOS
-   * - 4
-     - the decoder gates of codes 9 to 15 and ``bias_mirror``
-     - ptap and ntap, and the block's own rings
-   * - 5
-     - the six weak start-up PMOS and the decap
-     - ntap for the PMOS, ptap round the decap
+   * - Trim region
+     - the string along the bottom with t0 at its left end, the switch
+       stack over its middle, R0 and one triode finger on the stack's end
+       plates, the second triode finger on the string's end joint, and
+       the core row (the start-up pair, MN2, MN1 and MN3 between two
+       dummies) with its VSS bus to the right of the stack
+     - one ptap ring round the region, and one round the stack, R0 and the
+       first triode finger
+   * - Gate channel
+     - the 15 switch gates from the top of the stack to the spines
+     - none
+   * - Upper row
+     - the six weak start-up PMOS, the PMOS pair over MN2 and MN1, and
+       ``bias_mirror`` with its input over MN3's drain
+     - ntap for each PMOS group, and the block's own rings
 
-The NMOS and PMOS of every decoder gate sit in the same row, so a gate's
-inner nets stay in that row's channel. A net of one row runs on its own
-track. A net that appears in more than one row leaves each of its channels
-on Metal3 to a Metal4 spine in a column to the right of the rows, and a
-Via3 joins track and spine.
+The switches form one stack of eight rows of 15 fingers on shared
+diffusion, so that switch k lies between nodes t(k-1) and t(k) with no
+metal in the path of the current when it is closed. Every node is a
+column of diffusion regions strapped on Metal1, Metal2 and Metal3 over
+the 43.5 um of the rows. The cuts along a column keep 0.25 um apart,
+because Magic joins cuts closer than 0.22 um into one contact, and the
+upper metals of a column would then carry little of its current. Each
+joint reaches its column over 3.0 to 4.4 ohm (``python -m
+nargen.checks.trim_wiring NETLIST --taps`` on the RC extraction of commit
+8d033a3), and only the code that ends on that joint passes it. Each tap
+leaves its column on Metal4, is doubled on Metal3 (and on Metal5 on the
+right, where the codes above 7 run) from the stack's ring outward, and
+drops onto its joint, whose heads carry a lip of Metal1 and Metal2. The
+taps keep nested levels, the outer joints higher, so no tap crosses
+another. R0 is 8 um wide and its upper head lies on the left end plate.
+nr runs from its lower head over the stack to MN2's source rail on Metal4
+and Metal5. The triode's two 1 um fingers sit one on each end of t15, so
+code 15 reaches the first directly from the stack and the lower codes the
+second directly from the string's end joint. This trim was kept over one
+whose switches carry no current, because it needs no change of the
+schematic that the trim study sized, and its wiring holds IOUT within
+1.5 % of the schematic (Section 7).
 
-The cell is 219.03 um wide and 142.355 um high, an aspect ratio of 1.54,
-and its lower left corner is at the origin. Its area is 31180 um2 (figure
-``lna_bias.area_um2`` of ``signoff run signoff/lna.toml --only
-drc,lvs,pex``), against 51876 um2 for the single row that it replaces.
+A net in more than one channel leaves each channel on Metal3 to a Metal4
+spine in a column to the right of the parts, and a Via3 joins track and
+spine. n1, n2, ncopy, kick and the triode's gate rise from the core row to
+the upper row straight up on Metal2 across the gate channel. VDDB runs
+from its pad along the top edge on Metal1 and Metal2 to each ring of the
+upper row, and the pair's source rail has its own feed on TopMetal1 from
+the pad, so the mirror's current does not drop across the pair's supply.
+VSS runs from its pad down to the trim region's bus on Metal1 and Metal2
+and on TopMetal1 to the bus under MN1 and MN3. The decoder's rings, which
+carry no DC, reach VSS up the left edge on Metal2 and VDDB up the right on
+Metal5. IOUT runs to its pad on Metal5. The decap lies over the taps of
+the string's left half, its lower plate tied to the region's ring and its
+upper plate to VDDB on TopMetal1.
 
-Every port has a Metal3 pin pad of 1 um by 1 um on the top edge, at the
-top end of its spine. The pads are given in the table below, in the cell's
-own coordinates. A wire can land on a pad from above, because the other
-Metal3 of the block ends at y = 139.645 um, below the pads.
+The cell is 206.08 um wide and 139.655 um high, an aspect ratio of 1.48,
+and its lower left corner is at the origin. Its area is 28780 um2 (figure
+``lna_bias.area_um2`` of the sign-off run of commit 8d033a3), against
+31180 um2 for the earlier fold.
+
+Every port has a Metal3 pad on the top edge, 2.5 um high, 4 um wide for
+VDDB and VSS and 1 um wide for the others. The pads are given in the table
+below, in the cell's own coordinates. A wire can land on a pad from above,
+because no other Metal3 of the block comes within 0.21 um of the pads'
+lower edge.
 
 .. list-table:: Port pads on Metal3 (um)
    :header-rows: 1
@@ -558,46 +830,44 @@ Metal3 of the block ends at y = 139.645 um, below the pads.
      - y0
      - y1
    * - VDDB
-     - 206.03
-     - 207.03
-     - 141.355
-     - 142.355
+     - 185.08
+     - 189.08
+     - 137.155
+     - 139.655
    * - VSS
-     - 208.03
-     - 209.03
-     - 141.355
-     - 142.355
+     - 191.08
+     - 195.08
+     - 137.155
+     - 139.655
    * - TRIM0
-     - 210.03
-     - 211.03
-     - 141.355
-     - 142.355
+     - 197.08
+     - 198.08
+     - 137.155
+     - 139.655
    * - TRIM1
-     - 212.03
-     - 213.03
-     - 141.355
-     - 142.355
+     - 199.08
+     - 200.08
+     - 137.155
+     - 139.655
    * - TRIM2
-     - 214.03
-     - 215.03
-     - 141.355
-     - 142.355
+     - 201.08
+     - 202.08
+     - 137.155
+     - 139.655
    * - TRIM3
-     - 216.03
-     - 217.03
-     - 141.355
-     - 142.355
+     - 203.08
+     - 204.08
+     - 137.155
+     - 139.655
    * - IOUT
-     - 218.03
-     - 219.03
-     - 141.355
-     - 142.355
+     - 205.08
+     - 206.08
+     - 137.155
+     - 139.655
 
-TopMetal2 is not used in the cell. Metal5 and TopMetal1 are used only by
-the decap and its tabs, from x = 141.84 um to 184.14 um and from
-y = 115.075 um to 133.475 um, so wires can pass over the rest of the block
-on these layers. Metal3 and Metal4 carry the channels, stubs and spines
-across the whole cell.
+TopMetal2 is not used in the cell. Metal5 and TopMetal1 carry the supply
+feeds, nr, IOUT, the doubled right taps and the decap, so a wire of
+``lna_top`` must not pass over the block on these layers.
 
 
 9. Held code over temperature

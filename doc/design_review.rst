@@ -598,11 +598,85 @@ the table below.
      - Fixed.
 
 
-5. Status
+5. Findings of the fourth round
+===============================
+
+The fourth round of the design review ran the project's layouts of
+``lna_top`` and ``lna_bias`` through extraction and simulation apart from
+the project's own flow. Its numbering, R25 to R29, is kept here. The
+findings are listed in the table below.
+
+.. list-table:: Findings of the fourth round
+   :header-rows: 1
+   :widths: 5 28 8 27 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R25
+     - ``lna_bias`` was judged on a C-only extraction. Magic's RC
+       extraction gave IOUT 72.8, 100.2 and 127.2 uA against 91.4, 170.7
+       and 277.6 uA at codes 0, 8 and 15 (tt, 27 C), because each tap of
+       R_T reached its switch over 170 to 257 ohm of channel and spine
+       and nr ran over 280 ohm, and the span fell to 1.54 to 1.92 against
+       the 2.145 that the trim needs.
+     - high
+     - The switches form one stack on shared diffusion, so no wire lies
+       between closed switches. The taps run on wide straps at nested
+       levels, R0 and the two triode fingers sit on the stack's end plates
+       and the string's end joint, the NMOS core sits beside the stack on
+       direct straps, the supplies run on wide plates and TopMetal1, and
+       the channels carry only logic nets. ``lna_bias`` is signed off with
+       ``parasitics = "rc"``.
+     - ``signoff run signoff/lna.toml`` (the four bias rows on the RC
+       extraction, lna_bias datasheet, Section 7); ``tests/test_trim_wiring.py``
+       (the wiring in series with R_T at code 15 of the built block under
+       11 ohm, cases just inside and past, garbled netlists, one strap
+       against a hand figure); ``tests/test_lna_bias.py`` (no DC net in a
+       channel).
+     - Fixed. IOUT on the RC extraction lies 0.98 % to 1.50 % under the
+       schematic at every code at tt, 27 C, and the span is 2.191 or more
+       at the nine points.
+   * - R26
+     - The degeneration loop of ``lna_top`` closes on the core's 1 um
+       Metal1 ring, and the block has no defined RF ground.
+     - high
+     - A defined RF ground with pins beside RFIN and RFOUT.
+     - Not yet written.
+     - Open, held on ``signoff/pending`` (nargen:cell:lna_top).
+   * - R27
+     - The spiral check's ring and loop search sees only Metal1 and
+       TopMetal2, so a ring bridged on Activ passes.
+     - high
+     - Openings that cut every conductor, and a loop search through
+       Activ, GatPoly and Cont.
+     - Not yet written.
+     - Open, held on ``signoff/pending`` (nargen:check:rings).
+   * - R28
+     - The coupling table's second inductance is never tested.
+     - medium
+     - k held to M over the root of both inductances computed apart.
+     - Not yet written.
+     - Open, held on ``signoff/pending`` (nargen:check:rings).
+   * - R29
+     - CI time on two cores with every LNA row after extraction is not
+       known.
+     - medium
+     - Bench lengths set from the times on the extracted netlist.
+     - ``.ci/run`` on two cores.
+     - Open until the own extraction of ``lna_top`` exists
+       (lna:pex:lna_top). The bias benches were shortened on their RC
+       extraction (lna_bias datasheet, Section 6).
+
+
+6. Status
 =========
 
-R3, R8, R14 and R15 are covered, and S3, R12, R13, R17 to R24 are
-fixed. R10 and R11 are fixed on the schematic of ``lna_top`` and wait
+R3, R8, R14 and R15 are covered, and S3, R12, R13, R17 to R25 are
+fixed. R26 to R29 are open. R10 and R11 are fixed on the schematic of ``lna_top`` and wait
 for the ``s11`` row after extraction. R2, R7, R9 and S4 are covered on the
 schematic, R2 with its ``spec:s21`` entry a listed miss and S4 with the
 hand-over datasheet still to be written. R16 is partly covered, with the

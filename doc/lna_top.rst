@@ -799,13 +799,13 @@ the left and L_D on the right, each turned so that its leads meet the core
 at the height of M1's gate and M2's drain. L_S is under the core with its
 leads up, so the source lead is the shortest of the three. The passives sit
 in a row over the core, along the gap between L_G and L_D, and
-``lna_bias``, folded to 219 x 142 um (lna_bias datasheet, Section 8), sits
-under L_G in its own closed ptap ring. The picture below is drawn from the
+``lna_bias``, 206 x 140 um (lna_bias datasheet, Section 8), sits under L_G
+in its own closed ptap ring. The picture below is drawn from the
 built GDS by ``python -m nargen.study.floorplan picture``.
 
 .. figure:: figures/lna_top_floorplan.png
 
-   ``lna_top`` as built, 783.0 x 459.8 um, with its parts named.
+   ``lna_top`` as built, 783.0 x 457.1 um, with its parts named.
 
 The placed parts are listed in the table below, in um, from
 ``python -m nargen.study.floorplan parts``. Each coil is given by its ptap
@@ -819,63 +819,63 @@ ring.
      - x1, y1
      - w x h
    * - L_G
-     - 8.0, 176.4
-     - 291.4, 459.8
+     - 8.0, 173.7
+     - 291.4, 457.1
      - 283.4 x 283.4
    * - L_S
-     - 301.4, 63.1
-     - 532.4, 294.1
+     - 301.4, 60.4
+     - 532.4, 291.4
      - 231.0 x 231.0
    * - L_D
-     - 542.4, 206.3
-     - 777.0, 440.9
+     - 542.4, 203.6
+     - 777.0, 438.2
      - 234.6 x 234.6
    * - core ring (M1, M2, MB, MBC, dummies)
-     - 407.8, 300.1
-     - 450.6, 314.4
+     - 407.8, 297.4
+     - 450.6, 311.7
      - 42.8 x 14.2
    * - C_IN
-     - 301.4, 330.1
-     - 360.3, 388.9
+     - 301.4, 327.4
+     - 360.3, 386.2
      - 58.9 x 58.9
    * - R_B
-     - 366.3, 330.1
-     - 370.2, 350.7
+     - 366.3, 327.4
+     - 370.2, 348.0
      - 3.9 x 20.6
    * - C_REPLICA
-     - 376.2, 330.1
-     - 407.4, 361.3
+     - 376.2, 327.4
+     - 407.4, 358.6
      - 31.2 x 31.2
    * - decap on VDDA
-     - 413.4, 330.1
-     - 495.8, 412.5
+     - 413.4, 327.4
+     - 495.8, 409.8
      - 82.4 x 82.4
    * - C_O1
-     - 501.8, 330.1
-     - 516.4, 344.7
+     - 501.8, 327.4
+     - 516.4, 342.0
      - 14.6 x 14.6
    * - R_TAP
-     - 413.4, 418.5
-     - 496.8, 420.2
+     - 413.4, 415.8
+     - 496.8, 417.5
      - 83.4 x 1.7
    * - C_O2
-     - 473.8, 426.2
-     - 494.7, 447.1
+     - 473.8, 423.5
+     - 494.7, 444.4
      - 20.9 x 20.9
    * - R_SHUNT
-     - 496.7, 426.2
-     - 498.1, 434.9
+     - 496.7, 423.5
+     - 498.1, 432.2
      - 1.4 x 8.7
    * - ``lna_bias``
      - 11.0, 20.0
-     - 230.0, 162.4
-     - 219.0 x 142.4
+     - 217.1, 159.7
+     - 206.1 x 139.7
    * - decap on VDDB
      - 305.4, 14.0
      - 367.8, 45.2
      - 62.4 x 31.2
 
-The block covers 360035 um2, under the 600000 um2 of the stretch row area,
+The block covers 357921 um2, under the 600000 um2 of the stretch row area,
 which ``signoff run`` prints from the layout.
 
 9.1 Core
@@ -1045,6 +1045,47 @@ core's ring, which fails, draws L_D at 140 um where the netlist has
 the loop check finds on Metal1.
 
 
+9.6 Bias paths
+--------------
+
+The wires of ``lna_top`` that carry the replica's current were read from
+Magic's RC extraction of a copy of the block with each coil cut at its
+midpoint, matched against the schematic without its coils. Each path is
+measured net by net from one device's terminals to the next, and their
+resistances are given in the table below, from ``python -m
+nargen.study.bias_paths``.
+
+.. list-table:: Bias paths after RC extraction
+   :header-rows: 1
+
+   * - Path
+     - Net
+     - Resistance
+   * - IOUT feed, from the mirror's output devices to MBC's drain
+     - replica_gate
+     - 37.54 ohm
+   * - replica, from MBC's source to MB's drain
+     - replica
+     - 13.16 ohm
+   * - MB's source to the VSS pin
+     - VSS
+     - 14.34 ohm
+   * - R_B's end to MB's gate, which carries no DC
+     - replica_gate
+     - 41.95 ohm
+
+The same command puts the first three in series at the far end of their
+nets in the schematic and holds the code at 8. At tt, 27 C, I(VDDA) rises
+from 3.9775 mA to 4.0615 mA, by 2.11 %. MB's source alone gives +2.06 %:
+its 2.4 mV above VSS raises the gate of M1 by as much, and M1's own source
+path is not in this comparison. The replica net alone gives +0.11 % and
+the feed alone -0.06 %, because they only move MB's drain and the
+mirror's output, both at high impedance. The
+calibration trims the shift out on I(VDDA), but it takes part of the
+trim's margin. The own extraction of the block will carry these paths,
+and the RF ground is to return MB's source and M1's to one point.
+
+
 10. Open items
 ==============
 
@@ -1054,5 +1095,7 @@ The items below are open and held on the pending list of the sign-off.
   netlist. Each row is met on the schematic only, and the entries
   ``m1_half_width_s11`` and ``mirror_ratio`` wait for those rows.
 - The stretch row s22, which is unmet (Section 5).
+- MB's source path to VSS, which shifts I(VDDA) by 2.11 % at a held code
+  (Section 9.6), until MB and M1 return to one ground point.
 - The corner crossings, the xschem symbol, the LEF and Verilog-A views and
   the hand-over datasheet, each a row of its own on the pending list.

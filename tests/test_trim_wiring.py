@@ -93,6 +93,31 @@ def test_segments_follow_the_path_in_order():
     assert segments["t15"] == pytest.approx(2.5)
 
 
+def parts():
+    from nargen.blocks import lna_bias
+
+    return {part.name: part for part in lna_bias.parts().parts}
+
+
+def test_each_joint_from_the_string_to_the_stack(capsys):
+    resistors, devices = trim_wiring.read(INSIDE.read_text())
+    joints = trim_wiring.taps(resistors, devices, parts())
+    assert list(joints) == [f"t{index}" for index in range(16)]
+    assert joints["t0"] == pytest.approx(2.0)
+    assert joints["t7"] == pytest.approx(2.7)
+    assert joints["t15"] == pytest.approx(3.5)
+    assert trim_wiring.main([str(INSIDE), "--taps"]) == 0
+    assert "joint" in capsys.readouterr().out
+
+
+def test_joint_without_its_bar_fails(tmp_path):
+    path = garbled(tmp_path, "X34 t14__a14 t15__b14 VSS rppd l=2.33u",
+                   "X34 t14__a14 t15__b14 VSS rppd l=2.34u")
+    resistors, devices = trim_wiring.read(path.read_text())
+    with pytest.raises(WiringError, match="net t15 has no bar"):
+        trim_wiring.taps(resistors, devices, parts())
+
+
 # ---------------------------------------------------------------------------
 # Netlists that must fail
 # ---------------------------------------------------------------------------

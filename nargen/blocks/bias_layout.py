@@ -19,10 +19,10 @@ PLATE_INSET   = 0.15
 # ---------------------------------------------------------------------------
 
 # The string lies along the bottom with t0 at its left end. The switch
-# stack stands over it between the t7 and t8 joints, R0 on its left and
-# the triode, the NMOS core and the start-up pair on its right. Every
-# wire that carries the reference current is a plate or a strap, and the
-# taps of the string run on Metal3 at one level each.
+# stack stands over it between the t7 and t8 joints, with R0 and one
+# triode finger on its end plates, and the NMOS core and the start-up pair
+# on its right. Every wire that carries the reference current is a plate
+# or a strap, and each tap of the string keeps a level of its own.
 JOINT_LIP     = 1.6
 STACK_X       = 73.0
 STACK_GAP     = 2.6
@@ -50,7 +50,7 @@ MT_ABOVE      = 0.9
 MT_STRAP      = 2.4
 MT_GAP_STACK  = 0.6
 STACK_RING    = 0.5
-STACK_RING_GAP = 0.8
+STACK_GUARD   = 0.8
 STRAP         = 2.4
 
 WIDE_SPACE    = 0.24
@@ -117,7 +117,6 @@ class Trim:
         self.target = target
         self.parts = parts
         self.cell = target.create_cell("lna_bias_trim")
-        self.pins = {}
 
     # -----------------------------------------------------------------------
     # Whole region
@@ -131,7 +130,7 @@ class Trim:
         self.resistor()
         self.triode()
         self.ring()
-        return self.cell, self.pins
+        return self.cell
 
     # -----------------------------------------------------------------------
     # String and its joints
@@ -176,7 +175,6 @@ class Trim:
                                           self.stack_y)
                       for index in range(1, self.count + 1)}
         activ = _moved(pins["activ"], STACK_X, self.stack_y)
-        self.activ = activ
 
         # end plates: Metal1 touches the end column, Metal2 keeps the wide
         # space from the next column's strip
@@ -200,9 +198,9 @@ class Trim:
 
         self.plate_m1 = (left, right)
 
-        # ptap ring round the stack with R0 on its left and the triode on
-        # its right, so that every part of the 43 um rows lies near a tie
-        # (LU.b); it runs over the gate heads
+        # ptap ring round the stack with R0 on its left and a triode finger
+        # on its right, so that every part of the 43 um rows lies near a
+        # tie (LU.b); it runs over the gate heads
         self.r0_drawn = self.parts["r0"].primitive.draw(self.target)
         self.mt_drawn = self.parts["mt0"].primitive.draw(self.target)
         self.mt_end_drawn = self.parts["mt1"].primitive.draw(self.target)
@@ -211,9 +209,9 @@ class Trim:
         pins_top = max(box[3] for box in self.gates.values())
         reach = right[2] + MT_GAP_STACK + self.mt_drawn[0].dbbox().width()
         inner = tuple(draw.snap(v) for v in (
-            self.r0_x + r0.left - STACK_RING_GAP,
-            activ[1] - STACK_RING_GAP - 0.18,
-            reach + STACK_RING_GAP, pins_top + STACK_RING_GAP))
+            self.r0_x + r0.left - STACK_GUARD,
+            activ[1] - STACK_GUARD - 0.18,
+            reach + STACK_GUARD, pins_top + STACK_GUARD))
         self.stack_ring = GuardRing("ptap", inner, STACK_RING)
         self.cell.insert(kdb.CellInstArray(
             self.stack_ring.layout(self.target).cell_index(), kdb.Trans()))
@@ -248,8 +246,8 @@ class Trim:
         return spans
 
     def taps(self):
-        """Each tap on Metal4 from its column, doubled on Metal3 from the
-        stack's ring outward and down its drop."""
+        """Each tap on Metal4 from its column, doubled on Metal3 beyond the
+        end plates and down its drop, and on Metal5 on the right."""
         spans = self.drops()
         half = self.count // 2
         self.tap_top = 0.0
@@ -320,12 +318,12 @@ class Trim:
             _cuts(self.cell, kit.VIA3, inner)
 
     # -----------------------------------------------------------------------
-    # NMOS core row with the triode and the start-up pair
+    # NMOS core row with the start-up pair
     # -----------------------------------------------------------------------
 
     def core_row(self):
-        """Left to right from the stack's right plate: the triode, the
-        start-up pair, then MN2, MN1 and MN3 between their dummies."""
+        """Left to right from the stack's ring: the start-up pair, then MN2,
+        MN1 and MN3 between their dummies."""
         self.row_y = draw.snap(self.tap_top + BAND_GAP + BUS_HEIGHT
                                + BUS_BELOW + 0.47)
         ring = self.stack_ring
@@ -370,9 +368,7 @@ class Trim:
         for pad in pads:
             bar(self.cell, "Metal2", pad[0], pad[1], pad[2], n1[3])
             _cuts(self.cell, kit.VIA2, (pad[0] + 0.005, n1[1] + 0.05,
-                                        pad[2] - 0.005, n1[3] - 0.05),
-                  RULE["via2_size"], RULE["via2_space"])
-        self.n1_bar = n1
+                                        pad[2] - 0.005, n1[3] - 0.05))
 
         # MN1 is the diode of n1
         drain, pad = self.row["mn1"]["d"], self.row["mn1"]["g_pad"]
@@ -395,8 +391,7 @@ class Trim:
         bar(self.cell, "Metal2", drain[2] - 0.4, drain[1], drain[2], hop[3])
         for x in (drain[2] - 0.4, n2[0] + 0.6):
             _cuts(self.cell, kit.VIA2, (x + 0.05, hop[1] + 0.05, x + 0.55,
-                                        hop[3] - 0.05),
-                  RULE["via2_size"], RULE["via2_space"])
+                                        hop[3] - 0.05))
 
     def _drop_to_bus(self, rail):
         """A Metal2 rail down to the VSS bus at its middle."""
@@ -411,7 +406,6 @@ class Trim:
 
     def resistor(self):
         cell, terminals, _ = self.r0_drawn
-        box = cell.dbbox()
         source = self.row["mn2"]["s"]
         x = self.r0_x
         y = draw.snap(source[1] + 0.3 - terminals["t0"][1])
@@ -439,11 +433,9 @@ class Trim:
         bar(self.cell, "Metal4", *strap)
         bar(self.cell, "Metal5", *strap)
         self.nr_strap = strap
-        self.r0_box = (x + box.left, y + box.bottom, x + box.right,
-                       y + box.top)
 
     # -----------------------------------------------------------------------
-    # Triode NMOS on the right plate
+    # Triode fingers on both ends of t15
     # -----------------------------------------------------------------------
 
     def triode(self):
@@ -640,12 +632,10 @@ def _rail_end(rail, at_left):
 # The start-up's weak PMOS stack, the reference's PMOS pair and the
 # distribution mirror sit over the NMOS core, so that n1, n2, ncopy and
 # kick rise to them straight up on Metal2 across the gate channel.
-WEAK_COLUMNS  = 2
 WEAK_GAP      = 1.3
 WEAK_MARGIN   = 1.2
 UPPER_GAP     = 2.0
 UPPER_RING    = 0.6
-N2_HOP        = 0.8
 MIRROR_RING   = 0.5
 PAIR_FEED     = 1.6
 TM1_WIDTH     = 3.0
@@ -859,7 +849,7 @@ def draw_block(target, bias):
 
     # 2. trim region over the decoder
     trim = Trim(target, parts)
-    trim_cell, _ = trim.draw()
+    trim_cell = trim.draw()
     box = trim_cell.dbbox()
     tx = draw.snap(-box.left + RING_WIDTH)
     ty = draw.snap(base + TRIM_ABOVE - box.bottom)

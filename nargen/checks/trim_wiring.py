@@ -221,6 +221,26 @@ def path(resistors, devices, parts):
     return segments
 
 
+def taps(resistors, devices, parts):
+    """Each joint's resistance in ohm from the string's bars to the
+    switches' fingers on its node, t0 to t15."""
+    string = parts["rseg"].primitive
+    switches = parts["sw"].primitive
+    bars = [device for length in set(string.lengths)
+            for device in _sized(devices, "rppd", string.width, length)]
+    fingers = _sized(devices, f"sg13_lv_{switches.kind}",
+                     switches.finger_width, switches.length)
+    found = {}
+    for node in range(switches.switches + 1):
+        net = f"t{node}"
+        heads = _ends(bars, net, (0, 1))
+        columns = _ends(fingers, net)
+        if not heads or not columns:
+            raise WiringError(f"net {net} has no bar or no switch")
+        found[net] = resistance(resistors, net, heads, columns)
+    return found
+
+
 def check(netlist, parts=None):
     """The segments and their sum; raises where the netlist can't be read."""
     if parts is None:
@@ -240,12 +260,23 @@ def main(argv=None):
     parser.add_argument("netlist", help="RC extraction of lna_bias")
     parser.add_argument("--bound", type=float, default=BOUND_OHM,
                         help="largest sum in ohm")
+    parser.add_argument("--taps", action="store_true",
+                        help="also each joint from the string to the stack")
     args = parser.parse_args(argv)
     try:
         segments, total = check(args.netlist)
+        if args.taps:
+            from nargen.blocks import lna_bias
+
+            parts = {part.name: part for part in lna_bias.parts().parts}
+            joints = taps(*read(Path(args.netlist).read_text()), parts)
     except WiringError as error:
         print(f"trim wiring: {error}")
         return 1
+    if args.taps:
+        print(f"{'joint':<6} {'ohm':>8}")
+        for net, value in joints.items():
+            print(f"{net:<6} {value:8.3f}")
     print(f"{'net':<6} {'ohm':>8}")
     for net, value in segments.items():
         print(f"{net:<6} {value:8.3f}")

@@ -12,6 +12,13 @@ STEP_OHM   = 0.1
 T15_OHM    = 2.5
 FIXED_OHM  = T0_OHM + 14 * STEP_OHM + T15_OHM
 
+# each joint from the string's bars to its switch
+TAP_OHM    = 2.0
+
+# bar lengths of the string, um, as lna_bias draws them
+LENGTHS = (5.505, 5.13, 4.785, 4.465, 4.18, 3.91, 3.66, 3.44, 3.23, 3.04,
+           2.865, 2.71, 2.565, 2.435, 2.33)
+
 # nr makes the sum just inside and just past the 11 ohm bound
 CASES = {"inside": 11.0 - FIXED_OHM - 0.01,
          "past":   11.0 - FIXED_OHM + 0.01}
@@ -34,6 +41,18 @@ def netlist(nr_ohm):
     for node in range(1, 15):
         lines.append(f"R{node + 3} t{node}__s{node} t{node}__d{node + 1} "
                      f"{STEP_OHM}")
+    for bar, length in enumerate(LENGTHS):
+        lines.append(f"X{bar + 20} t{bar}__a{bar} t{bar + 1}__b{bar} VSS "
+                     f"rppd l={length}u w=8u b=0")
+    for node in range(16):
+        for bar in (node - 1, node):
+            if 0 <= bar < len(LENGTHS):
+                end = "a" if bar == node else "b"
+                lines.append(f"R{40 + 2 * node + (bar == node)} "
+                             f"t{node}__{end}{bar} t{node}__j 1e-6")
+        switch = f"t{node}__s{node}" if node else "t0__d1"
+        lines.append(f"R{80 + node} t{node}__j {switch} "
+                     f"{TAP_OHM + 0.1 * node}")
     lines += [
         "X18 t15__m VDDB VSS VSS sg13_lv_nmos w=1u l=0.5u",
         f"R18 t15__s15 t15__m {T15_OHM}",
