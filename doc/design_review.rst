@@ -641,26 +641,53 @@ findings are listed in the table below.
        schematic at every code at tt, 27 C, and the span is 2.191 or more
        at the nine points.
    * - R26
-     - The degeneration loop of ``lna_top`` closes on the core's 1 um
-       Metal1 ring, and the block has no defined RF ground.
+     - The degeneration loop of ``lna_top`` closed on the core's 1 um
+       Metal1 ring, and the block had no defined RF ground. The ground
+       strap beside RFIN lay about 175 pH from L_S's ground end.
      - high
-     - A defined RF ground with pins beside RFIN and RFOUT.
-     - Not yet written.
-     - Open, held on ``signoff/pending`` (nargen:cell:lna_top).
+     - VSS pins on both sides of RFIN and RFOUT on the top edge. L_S's
+       ground lead, the output tap's ground and C_REPLICA's plate reach
+       them on a Metal5 riser, a Metal5 and TopMetal1 strap and a ground
+       bar, and the core's ring is tied to that path at one point only.
+       The returns are recorded with the other leads while the layout is
+       drawn, and their L, R and mutual terms are computed from it.
+     - ``tests/test_lna_layout.py`` (ground, signal, ground at both RF
+       ports; every lead piece on its drawn metal; both returns reaching
+       their pins with every Metal1 removed, and cut with the riser
+       removed; lead mutuals against Grover's filament formula);
+       ``python -m nargen.study.floorplan leads`` and ``returns``
+       (lna_top datasheet, Section 9.2).
+     - Fixed in the layout. With every lead, both returns and the K lines
+       on the schematic, the worst S11 is -14.29 dB and the worst S21
+       13.03 dB at the nine points, so the input was not re-centred. The
+       rows after extraction wait for lna:pex:lna_top.
    * - R27
-     - The spiral check's ring and loop search sees only Metal1 and
-       TopMetal2, so a ring bridged on Activ passes.
+     - The spiral check's ring and loop search saw only Metal1 to
+       TopMetal2, so a coil ring bridged over its opening on Activ
+       passed, and a TopMetal1 frame inside a coil's marker was left out.
+       A ring on VSS and a second label passed, a ring's net was probed at
+       a bounding-box corner, a repeated coil parameter kept its last
+       value, and L_G and L_D exchanged in place passed.
      - high
-     - Openings that cut every conductor, and a loop search through
-       Activ, GatPoly and Cont.
-     - Not yet written.
-     - Open, held on ``signoff/pending`` (nargen:check:rings).
+     - The loop search cuts Activ and GatPoly, joined to Metal1 through
+       Cont, with the metals, and leaves out only each coil's own windings.
+       A ring closed as drawn fails. A ring must reach VSS alone, its net
+       is probed on the piece, a repeated parameter is refused, and each
+       coil is tied to its instance by the nets its leads reach.
+     - ``tests/test_rings.py`` and ``tests/test_spiral_check.py``: rings
+       bridged on Metal1, Activ and GatPoly, each failing, the drawn ring
+       passing; a TopMetal1 and a TopMetal2 frame inside the marker; a
+       ring on two labels in both orders; an L-shaped ring; a repeated
+       parameter; L_G and L_D exchanged in place.
+     - Fixed.
    * - R28
-     - The coupling table's second inductance is never tested.
+     - The coupling table's second inductance was never tested.
      - medium
-     - k held to M over the root of both inductances computed apart.
-     - Not yet written.
-     - Open, held on ``signoff/pending`` (nargen:check:rings).
+     - k held to M over the root of both inductances, computed apart
+       from the pair search.
+     - ``tests/test_coupling.py``: L_G and L_S in both orders, the
+       inductances from the drawn-coil model.
+     - Fixed. Passing the first coil's L twice fails the new tests.
    * - R29
      - CI time on two cores with every LNA row after extraction is not
        known.
@@ -675,8 +702,9 @@ findings are listed in the table below.
 6. Status
 =========
 
-R3, R8, R14 and R15 are covered, and S3, R12, R13, R17 to R25 are
-fixed. R26 to R29 are open. R10 and R11 are fixed on the schematic of ``lna_top`` and wait
+R3, R8, R14 and R15 are covered, and S3, R12, R13, R17 to R28 are
+fixed, R26 in the layout with its rows waiting for the extraction. R29 is
+open. R10 and R11 are fixed on the schematic of ``lna_top`` and wait
 for the ``s11`` row after extraction. R2, R7, R9 and S4 are covered on the
 schematic, R2 with its ``spec:s21`` entry a listed miss and S4 with the
 hand-over datasheet still to be written. R16 is partly covered, with the

@@ -888,58 +888,192 @@ a dummy on VSS. The gate of M1 is fed on Metal2 under the row, with Via1
 into the gate bar at both ends and every 2 um between. The drain of M1 and
 the source of M2 meet on a Metal3 plate over both rows, as do the drain of
 MB and the source of MBC. MB's gate reaches MBC's drain on Metal4. M1's
-source plate leaves the ring downwards onto L_S's LA lead, and L_S's LB
-lead lands on the ring through a Metal1 pad, so the degeneration loop
-closes on the core's own ring.
+source plate leaves the ring downwards onto L_S's LA lead. L_S's LB lead
+lands on the RF ground of Section 9.4, and the core's ring is tied to that
+lead by a Metal1 pad at one point only, so the ring carries the DC of MB
+and the dummies but no RF current of the degeneration loop.
 
-9.2 Leads
----------
+9.2 Leads and returns
+---------------------
 
 The ``inductor2`` model covers each coil inside its IND marker. The wire
-between the marker and the part each lead feeds adds to the coil, and its
-partial self inductance is given in the table below
-(``python -m nargen.study.floorplan leads``). The source lead adds 3.8 pH
-to L_S (0.395 nH), about 1 %. The gate and drain lines add about 80 pH each,
-2.6 % of L_G and 3.6 % of L_D, and must be carried by the extracted
-netlist.
+between the marker and the part each lead feeds adds to the coil, and the
+RF lines and the two ground returns add to the ports. Each lead is
+recorded as its centre-line pieces while the layout is drawn, so the
+table below follows the layout. It gives the partial self inductance of
+each lead with the mutual terms between its own pieces, and its DC
+resistance from the sheet resistance of its metals (TopMetal2 11, TopMetal1
+18 and Metal3 and Metal5 88 mohm/sq, a Metal5 and TopMetal1 strap taken
+as both sheets in parallel), from ``python -m nargen.study.floorplan
+leads``. A return that reaches two ground pins is taken as its shared
+pieces in series with the two paths in parallel.
 
 .. list-table:: Leads outside the markers
    :header-rows: 1
 
    * - Lead
-     - Layer
-     - Length (um)
-     - Width (um)
+     - From, to
      - L (pH)
-   * - L_S to M1 source
-     - TopMetal2
-     - 10.3
-     - 16.0
-     - 2.5
-   * - L_S to M1 source
-     - Metal3
-     - 5.4
-     - 25.7
-     - 1.3
-   * - L_S to the VSS ring
-     - TopMetal2
-     - 8.8
-     - 16.0
-     - 2.0
-   * - L_G to M1 gate
-     - TopMetal2
-     - 120.7
-     - 12.0
+     - R (mohm)
+   * - RFIN line
+     - RFIN pin to C_IN's bottom plate
+     - 39.9
+     - 90.0
+   * - Gate line
+     - L_G's LB to M1's gate feed
      - 80.1
-   * - L_D to M2 drain
-     - TopMetal2
-     - 121.3
-     - 12.0
+     - 110.6
+   * - Source lead
+     - L_S's LA to M1's source rail
+     - 4.7
+     - 25.8
+   * - Input return
+     - L_S's LB to the VSS pins beside RFIN
+     - 132.7
+     - 426.2
+   * - Drain line
+     - L_D's LB to M2's drain plate
      - 80.7
+     - 111.2
+   * - RFOUT line, lower part
+     - C_O1's bottom plate to the output tap
+     - 39.0
+     - 133.6
+   * - RFOUT line, upper part
+     - output tap to the RFOUT pin
+     - 19.0
+     - 32.3
+   * - Output return
+     - C_O2's bottom plate to the VSS pins beside RFOUT
+     - 6.8
+     - 84.2
+
+The input return runs up 8 um of L_S's lead, 19 um of TopMetal2 pad under
+the gate line, a Metal5 riser 33 um long and 15 um wide, C_REPLICA's
+bottom plate, a Metal5 and TopMetal1 strap 93 um long and 27 um wide, and
+the ground bar under the top edge to both pins beside RFIN. Its 133 pH is
+set by the 165 um between L_S's top edge and the block's top edge, where
+the pins must sit, and a return of a few tens of pH would need the RF pins
+beside L_S. The target taken is the shortest return that the floorplan
+gives on wide metal, with the return counted in the simulations below.
+The MIM bottom plates of the decap and C_O2 give the return a second,
+longer path into the bar, which the table leaves out. The output return
+is short, because C_O2 sits under the bar.
+
+The same command gives the mutual inductance of every pair of leads with
+|k| of 0.001 or more, each path of a return weighted by its share of the
+current. The largest pairs are given in the table below. Current runs
+from the first node of each lead to the second as listed above. The input
+return runs up beside the RFIN line, which runs down, so their mutual
+inductance is negative and lowers the inductance of the input loop.
+
+.. list-table:: Largest lead couplings
+   :header-rows: 1
+
+   * - Leads
+     - M (pH)
+     - k
+   * - RFIN line and input return
+     - -12.52
+     - -0.172
+   * - Gate line and drain line
+     - -12.35
+     - -0.154
+   * - Gate line and input return
+     - -11.83
+     - -0.115
+   * - Input return and RFOUT line, lower part
+     - +9.40
+     - +0.131
+   * - Input return and drain line
+     - +7.33
+     - +0.071
+   * - Source lead and input return
+     - +4.00
+     - +0.160
 
 The bar inductance is held in ``tests/test_lna_layout.py`` to Grover's
 long-bar formula (Inductance Calculations, Chapter 6) within 3 %, at
-120 um by 12 um and 300 um by 16 um.
+120 um by 12 um and 300 um by 16 um, and the mutual inductance of two
+parallel leads 200 um long and 30 um apart to Grover's formula for
+parallel filaments (Chapter 5) within 1 %, in both senses. The same tests
+hold every lead piece on its drawn metal at its drawn width, the gate
+line's length and resistance to the pins' places and TopMetal2's sheet,
+and both returns connected to their ground pins with every Metal1 of the
+block removed, so that no guard ring carries them.
+
+The schematic was run at the nine points with every lead of the table as
+an inductor and a resistor in series, the lead couplings as K lines and
+the K lines of the three coils (Section 9.3), each point trimmed to its
+own code (``python -m nargen.study.floorplan returns``). The figures are
+given in the table below against the schematic alone.
+
+.. list-table:: Schematic alone and with the leads, returns and couplings
+   :header-rows: 1
+
+   * - Point
+     - S11 max (dB)
+     - S21 (dB)
+     - NF max (dB)
+     - mu min
+   * - tt, -40 C
+     - -12.80 / -16.05
+     - 16.68 / 15.87
+     - 1.22 / 1.26
+     - 1.053 / 1.053
+   * - tt, 27 C
+     - -12.71 / -16.85
+     - 15.76 / 15.01
+     - 1.65 / 1.70
+     - 1.052 / 1.053
+   * - tt, 125 C
+     - -12.49 / -17.18
+     - 14.14 / 13.48
+     - 2.38 / 2.43
+     - 1.052 / 1.052
+   * - ss, -40 C
+     - -13.58 / -17.70
+     - 16.63 / 15.48
+     - 1.22 / 1.27
+     - 1.049 / 1.049
+   * - ss, 27 C
+     - -13.38 / -18.47
+     - 15.59 / 14.55
+     - 1.67 / 1.72
+     - 1.049 / 1.049
+   * - ss, 125 C
+     - -13.10 / -18.21
+     - 13.93 / 13.03
+     - 2.42 / 2.48
+     - 1.048 / 1.049
+   * - ff, -40 C
+     - -12.00 / -14.29
+     - 16.26 / 16.08
+     - 1.22 / 1.23
+     - 1.058 / 1.058
+   * - ff, 27 C
+     - -12.25 / -14.88
+     - 15.51 / 15.08
+     - 1.64 / 1.68
+     - 1.057 / 1.058
+   * - ff, 125 C
+     - -11.94 / -15.59
+     - 13.93 / 13.72
+     - 2.36 / 2.38
+     - 1.057 / 1.057
+
+The input return adds to L_S for the input loop and raises the real part
+of the input impedance, so S11 improves by 2.3 to 5.1 dB and S21 falls by
+0.18 to 1.15 dB. The design review's trial with 100 pH in L_S's ground
+moved both the same way (R26, S11 -14.97 dB and S21 15.24 dB at tt,
+27 C). The worst S21 is
+13.03 dB at ss, 125 C against the row's 12 dB, the worst S11 -14.29 dB
+against -10 dB, the worst NF 2.48 dB against 3.5 dB and the least mu
+1.049. Both rows keep a margin of 1 dB or more, so the input was not
+re-centred. The trim codes move by one step at ff, -40 C and ff, 125 C.
+The leads' coupling to the coils themselves is left out of these runs.
+The own extraction of ``lna_top`` (Section 10) is to carry the same leads
+from the same list.
 
 9.3 Coupling of the coils
 -------------------------
@@ -990,42 +1124,69 @@ rises to -10.67 dB at ff, 125 C, so L_S is placed in the orientation
 drawn. These runs hold no layout capacitance. The extracted
 netlist of the next step carries the K lines.
 
-9.4 Rings and supplies
-----------------------
+9.4 Rings, RF ground and supplies
+--------------------------------
 
 Each coil has its patterned shield and a ptap ring opened by one 1 um gap
 over a shield slot, so that the ring is no shorted turn; the closed ring
 would cost L_G 17.6 % and L_S 10.6 % of their Q at 5.5 GHz, and the opened
 ring moves Q by about +0.01 % (``python -m nargen.models.drawn report``,
-inductor model datasheet, Section 6). VSS is drawn as a tree, so no VSS
-metal closes a loop round a coil. A bus on Metal2 runs along the bottom
-edge, each coil ring is tied to it at one point, the core's ring reaches it
-down the gap between L_G and L_S, and the MIM bottom plates of the passive
-row join the core's ring on Metal5. A TopMetal2 strap on the top edge
-between RFIN and RFOUT, also VSS, gives the probe's ground beside the RF
-pins. VDDA runs from L_D's LA lead to the top edge on TopMetal2 and under
-the passive row on Metal4 to the gates of M2 and MBC and the VDDA decap.
+inductor model datasheet, Section 6).
 
-The pins of the top cell are listed in the table below.
+The RF ground is one wide path on the top metals. L_S's LB lead lands on
+a TopMetal2 pad, which drops through TopVia2 and TopVia1 onto a Metal5
+riser under the gate line. The riser joins C_REPLICA's bottom plate, and
+a strap of Metal5 and TopMetal1 runs from that plate up to a ground bar,
+10.6 um tall, under the top edge. The bar is Metal5 along its length and
+TopMetal1 wherever no RF line crosses it, and it holds a TopMetal2 ground
+pin on each side of RFIN and of RFOUT. C_O2's bottom plate, which is also
+R_SHUNT's ground end, joins the bar from below. The core's ring reaches
+this path at L_S's lead only, so no guard ring lies in a loop of it.
+
+VSS is drawn as a tree round the coils, so no VSS metal closes a loop
+round a coil. A bus on Metal2 runs along the bottom edge and each coil
+ring is tied to it at one point. The core's ring reaches the bus down the
+gap between L_G and L_S from the pad at L_S's lead, and the bias block's
+ring and its VSS pin reach it at the lower left. These carry DC only.
+VDDA runs from L_D's LA lead up on TopMetal2, turns right 5 um below the
+ground pin beside RFOUT and reaches its pin right of it, and it runs under the
+passive row on Metal4 to the gates of M2 and MBC and the VDDA decap.
+
+The pins of the top cell are listed in the table below, x in um from the
+block's left edge. The two RF ports are ground, signal, ground on the top
+edge.
 
 .. list-table:: Pins
    :header-rows: 1
 
    * - Port
-     - Layer
-     - Edge
-   * - RFIN, RFOUT
-     - TopMetal2
-     - top
+     - Layer, edge
+     - x (um)
+     - Use
+   * - VSS, RFIN, VSS
+     - TopMetal2, top
+     - 297.4 to 309.4, 313.4 to 325.4, 329.4 to 341.4
+     - RF input, 12 um pins at a 16.0 um pitch
+   * - VSS, RFOUT, VSS
+     - TopMetal2, top
+     - 485.8 to 497.8, 501.8 to 516.4, 520.4 to 532.4
+     - RF output, 12 and 14.6 um pins at a 17.3 um pitch
    * - VDDA
-     - TopMetal2
-     - top
+     - TopMetal2, top
+     - 540.4 to 550.4
+     - LNA supply
    * - VSS
-     - Metal2 bus and TopMetal2 strap
-     - bottom and top
+     - Metal2 bus, bottom
+     - 1.0 to 5.0
+     - DC ground of the coil rings, the core's ring and ``lna_bias``
    * - VDDB, TRIM0 to TRIM3
-     - Metal3
-     - bottom
+     - Metal3, bottom
+     - right of ``lna_bias``
+     - bias supply and trim code
+
+The two VSS pins on the top edge between RFIN and RFOUT lie on one
+TopMetal2 strap. A pad frame or probe lands its ground on the pins beside
+each RF port, and the Metal2 bus pin is a DC pin.
 
 9.5 Checks
 ----------
@@ -1034,15 +1195,24 @@ The pins of the top cell are listed in the table below.
 ``inductor2`` instances in ``cells/lna_top.spice``, every track width and
 gap, the inner diameter, the turns, the shield cover of each quadrant and
 the contacts to the coil's own ring, and it holds every MOS gate of the
-block inside a closed ptap ring whose Metal1 reaches the VSS label. It
-also cuts the metal of the block along a ray from each coil's centre and
-fails where a piece that the ray crosses is still one net on both sides,
-which is a loop round the coil through any metal but the coil's own. The
-core's ring holds 112 gates and the bias's outer ring 84, the others being
+block inside a closed ptap ring whose Metal1 reaches the VSS label and no
+other. Each coil is tied to its instance by the nets that its LA and LB
+leads reach, read through the netlist's levels, before the sizes are
+compared, so L_G and L_D exchanged in place fail. A ring that is closed as
+drawn fails, whatever layer closes it. The check also cuts every conductor
+of the block along a ray from each coil's centre, the metals and Activ
+and GatPoly joined to Metal1 through Cont, with only the coil's own
+windings left out, and fails where a piece that the ray crosses is still
+one net on both sides, which is a loop round the coil. A coil ring
+bridged over its opening on Metal1, Activ or GatPoly fails it
+(``tests/test_rings.py``, ``tests/test_spiral_check.py``). The core's
+ring holds 112 gates and the bias's outer ring 84, the others being
 inside the bias's own rings. ``tests/test_lna_layout.py`` removes the
 core's ring, which fails, draws L_D at 140 um where the netlist has
 130 um, which fails at 7.69 %, and closes L_S's ring over its gap, which
-the loop check finds on Metal1.
+the loop check finds on Metal1. Loops through wells, the substrate or a
+MOS channel are not modelled, and two coils of equal turns whose leads
+reach no labelled net are told apart by LVS only.
 
 
 9.6 Bias paths
@@ -1082,8 +1252,10 @@ path is not in this comparison. The replica net alone gives +0.11 % and
 the feed alone -0.06 %, because they only move MB's drain and the
 mirror's output, both at high impedance. The
 calibration trims the shift out on I(VDDA), but it takes part of the
-trim's margin. The own extraction of the block will carry these paths,
-and the RF ground is to return MB's source and M1's to one point.
+trim's margin. Run again on the layout with its RF ground (Section 9.4),
+the command gives the same figures to the second decimal. The core's ring
+now meets the RF ground at L_S's lead only, and the own extraction of the
+block is to give MB's and M1's source paths to that point.
 
 
 10. Open items
@@ -1096,6 +1268,7 @@ The items below are open and held on the pending list of the sign-off.
   ``m1_half_width_s11`` and ``mirror_ratio`` wait for those rows.
 - The stretch row s22, which is unmet (Section 5).
 - MB's source path to VSS, which shifts I(VDDA) by 2.11 % at a held code
-  (Section 9.6), until MB and M1 return to one ground point.
+  (Section 9.6), until the own extraction gives MB's and M1's source
+  paths to their common ground point at L_S's lead.
 - The corner crossings, the xschem symbol, the LEF and Verilog-A views and
   the hand-over datasheet, each a row of its own on the pending list.

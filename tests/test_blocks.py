@@ -26,7 +26,8 @@ BLOCK_PORTS = {
 }
 # Ports labelled more than once: lna_top's VSS on the bus along the bottom
 # edge and on the strap beside RFIN
-SECOND_LABELS = {"lna_top": ["VSS"]}
+# the four ground pins beside RFIN and RFOUT, and the bus pin
+SECOND_LABELS = {"lna_top": ["VSS"] * 4}
 
 PIN_LAYERS = {
     kit.METAL1_PIN:    kit.METAL1,

@@ -188,6 +188,21 @@ def test_side_by_side_coils_couple_negatively(side_by_side):
         drawn.drawn_inductance(lna_top.L_G), 1e-6)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_k_holds_m_over_both_inductances(order):
+    """L_G and L_S, whose inductances differ about eightfold, in either
+    order; each inductance is computed from its primitive alone."""
+    devices = [(lna_top.L_G, coupling.placement(0, 0)),
+               (lna_top.L_S, coupling.placement(400, 0))]
+    pair, = coupling.floorplan_couplings([devices[index] for index in order])
+    first, second = (drawn.drawn_inductance(devices[index][0])
+                     for index in order)
+    assert pair.first_inductance == nearly(first, 1e-6)
+    assert pair.second_inductance == nearly(second, 1e-6)
+    assert pair.k == nearly(pair.mutual / math.sqrt(first * second), 1e-6)
+    assert max(first, second) > 4 * min(first, second)
+
+
 def test_mirrored_coil_flips_the_sign(side_by_side, mirrored):
     """The mirrored coil differs from the turned-round one only in its
     crossovers."""

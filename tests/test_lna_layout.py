@@ -14,7 +14,7 @@ from nargen.blocks import lna_core, lna_layout, lna_top
 from nargen.checks import rings
 from nargen.checks import spiral as check
 from nargen.primitives.spiral import Spiral
-from nargen.study import floorplan
+from nargen.study import floorplan, lna
 
 NETLIST = Path(__file__).resolve().parents[1] / "cells" / "lna_top.spice"
 
@@ -105,10 +105,27 @@ def test_trim_and_vddb_at_the_bottom_edge(drawn):
         assert layer == kit.METAL3_PIN and y < 1.0
 
 
-def test_vss_on_the_bus_and_beside_rfin(drawn):
+def test_vss_on_the_bus_and_four_ground_pins_at_the_top(drawn):
     _, top, _ = drawn
     layers = sorted(layer for layer, _, _ in labels(top)["VSS"])
-    assert layers == sorted([kit.METAL2_PIN, kit.TOPMETAL2_PIN])
+    assert layers == sorted([kit.METAL2_PIN] + 4 * [kit.TOPMETAL2_PIN])
+
+
+@pytest.mark.parametrize("net", ["RFIN", "RFOUT"])
+def test_rf_port_between_two_ground_pins(drawn, net):
+    """Ground, signal, ground on the top edge, the nearest labels on either
+    side of the port being VSS within 20 um."""
+    _, top, _ = drawn
+    found = labels(top)
+    (_, x, y), = found[net]
+    others = sorted((abs(x_other - x), x_other - x, name)
+                    for name, places in found.items() if name != net
+                    for layer, x_other, y_other in places
+                    if layer == kit.TOPMETAL2_PIN and abs(y_other - y) < 1.0)
+    left = min(row for row in others if row[1] < 0)
+    right = min(row for row in others if row[1] > 0)
+    assert left[2] == "VSS" and right[2] == "VSS"
+    assert left[0] < 20.0 and right[0] < 20.0
 
 
 # ---------------------------------------------------------------------------
@@ -117,7 +134,7 @@ def test_vss_on_the_bus_and_beside_rfin(drawn):
 
 def findings(layout, top):
     return (check.compare(check.read_layout(layout, top),
-                          check.read_netlist(NETLIST))
+                          check.read_netlist(NETLIST, top.name))
             + rings.findings(layout, top))
 
 
@@ -177,14 +194,241 @@ def test_bar_inductance_refuses_an_empty_bar(length, width):
         floorplan.bar_inductance(length, width, "TopMetal2")
 
 
-def test_leads_are_positive_and_the_source_lead_short(drawn):
+def _covered(layout, top, piece):
+    """True when the piece's rectangle, 0.1 um in from its sides and
+    ends, lies on its metal in the drawn cell (Metal5 for a strap)."""
+    layer, start, end, width = piece
+    metal = {"TopMetal2": kit.TOPMETAL2, "Metal3": kit.METAL3,
+             "Metal5": kit.METAL5, "Metal5+TopMetal1": kit.METAL5}[layer]
+    half = width / 2 - 0.1
+    x0, x1 = sorted((start[0], end[0]))
+    y0, y1 = sorted((start[1], end[1]))
+    if y0 == y1:
+        box = kdb.DBox(x0 + 0.1, y0 - half, x1 - 0.1, y0 + half)
+    else:
+        box = kdb.DBox(x0 - half, y0 + 0.1, x0 + half, y1 - 0.1)
+    drawn_metal = kdb.Region(top.begin_shapes_rec(
+        layout.layer(*metal))).merged()
+    return (kdb.Region(box.to_itype(layout.dbu)) - drawn_metal).is_empty()
+
+
+def test_every_lead_piece_lies_on_its_drawn_metal(drawn):
+    layout, top, places = drawn
+    for name, *_ in floorplan.LEADS:
+        lead = places["leads"][name]
+        pieces = lead["shared"] + [piece for branch in lead["branches"]
+                                   for piece in branch]
+        for piece in pieces:
+            assert _covered(layout, top, piece), (name, piece)
+
+
+def test_a_lead_wider_than_drawn_is_found(drawn):
+    layout, top, places = drawn
+    layer, start, end, width = places["leads"]["gate"]["shared"][0]
+    assert not _covered(layout, top, (layer, start, end, width + 1.0))
+
+
+def test_gate_and_drain_leads_run_from_the_marker_to_the_core(drawn):
+    """Held to the pins' places, not to the lead pieces."""
     _, _, places = drawn
-    rows = floorplan.lead_rows(places)
-    assert all(length > 0 and width > 0 for _, _, length, width in rows)
-    source = sum(floorplan.bar_inductance(length, width, layer)
-                 for name, layer, length, width in rows
-                 if name == "L_S to M1 source")
-    assert source < 10e-12
+    rows = {name: length for name, _, _, length, _ in
+            floorplan.lead_rows(places)}
+    marker = places["coils"]["l_g"]["marker"]
+    assert rows["gate"] == pytest.approx(places["core"]["gate"][0]
+                                         - marker[2])
+    drain = places["core"]["drain"]
+    marker = places["coils"]["l_d"]["marker"]
+    assert rows["drain"] == pytest.approx(marker[0]
+                                          - (drain[0] + drain[2]) / 2)
+
+
+def test_source_lead_is_the_shortest(drawn):
+    _, _, places = drawn
+    figures, _ = floorplan.lead_table(places)
+    assert figures["source"][0] < 10e-12
+    assert figures["source"][0] == min(value for value, _ in
+                                       figures.values())
+
+
+def test_gate_lead_resistance_against_its_drawn_squares(drawn):
+    """TopMetal2's 11 mohm/sq over the drawn lead's length and width."""
+    _, _, places = drawn
+    figures, _ = floorplan.lead_table(places)
+    lead = places["coils"]["l_g"]["lb"]
+    length = places["core"]["gate"][0] - places["coils"]["l_g"]["marker"][2]
+    squares = length / (lead[3] - lead[1])
+    assert figures["gate"][1] == pytest.approx(0.011 * squares, rel=1e-3)
+
+
+def grover_filaments(length_um, distance_um):
+    """Two parallel filaments of equal length side by side, Grover,
+    Inductance Calculations, Chapter 5 (pH)."""
+    ratio = length_um / distance_um
+    return 0.2 * length_um * (
+        math.log(ratio + math.sqrt(1 + ratio ** 2))
+        - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+
+
+def one_piece(start, end, width=2.0):
+    return {"shared": [("TopMetal2", start, end, width)], "branches": []}
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_lead_mutual_against_grover(sense):
+    first = one_piece((0.0, 0.0), (200.0, 0.0))
+    second = one_piece((0.0, 30.0), (200.0, 30.0)) if sense > 0 \
+        else one_piece((200.0, 30.0), (0.0, 30.0))
+    mutual = floorplan.lead_mutual(first, second) * 1e12
+    assert mutual == pytest.approx(sense * grover_filaments(200.0, 30.0),
+                                   rel=0.01)
+
+
+def test_lead_mutual_is_the_same_in_either_order():
+    first = one_piece((0.0, 0.0), (200.0, 0.0))
+    second = one_piece((50.0, 20.0), (120.0, 20.0), width=5.0)
+    assert floorplan.lead_mutual(first, second) == pytest.approx(
+        floorplan.lead_mutual(second, first))
+
+
+@pytest.mark.parametrize("order", [(60.0, 20.0), (20.0, 60.0)])
+def test_shorter_branch_takes_the_larger_share(order):
+    lead = {"shared": [("TopMetal2", (0.0, 0.0), (0.0, 100.0), 10.0)],
+            "branches": [[("TopMetal2", (0.0, 100.0), (-order[0], 100.0),
+                           10.0)],
+                         [("TopMetal2", (0.0, 100.0), (order[1], 100.0),
+                           10.0)]]}
+    inductance, resistance, shares = floorplan.lead_figures(lead)
+    short = shares[order.index(20.0)]
+    assert short > 0.5 and sum(shares) == pytest.approx(1.0)
+    own = [floorplan.bar_inductance(length, 10.0, "TopMetal2")
+           for length in order]
+    expected = (floorplan.bar_inductance(100.0, 10.0, "TopMetal2")
+                + own[0] * own[1] / (own[0] + own[1]))
+    assert inductance == pytest.approx(expected)
+    squares = 10.0 + 1 / (10.0 / order[0] + 10.0 / order[1])
+    assert resistance == pytest.approx(0.011 * squares)
+
+
+def test_lead_on_an_unknown_metal_fails():
+    with pytest.raises(ValueError, match="no lead metal"):
+        floorplan.lead_figures(one_piece((0.0, 0.0), (10.0, 0.0)) | {
+            "shared": [("nokit_metal", (0.0, 0.0), (10.0, 0.0), 1.0)]})
+
+
+def test_lead_without_a_shared_piece_fails():
+    with pytest.raises(ValueError, match="shared"):
+        floorplan.lead_figures({"shared": [], "branches": []})
+
+
+# ---------------------------------------------------------------------------
+# RF ground
+# ---------------------------------------------------------------------------
+
+def _without_metal1(layout, top):
+    """A flat copy of the block with every Metal1 shape removed."""
+    copy = kdb.Layout()
+    copy.assign(layout)
+    flat = copy.cell(top.name)
+    flat.flatten(True)
+    flat.shapes(copy.layer(*kit.METAL1)).clear()
+    return copy, flat
+
+
+def _net_at(l2n, metals, layer, point):
+    net = l2n.probe_net(metals[layer], kdb.DPoint(*point).to_itype(
+        kit.DBU_UM))
+    assert net is not None, (layer, point)
+    return net.cluster_id
+
+
+@pytest.mark.parametrize("start, pins", [("return_in", (0, 1)),
+                                         ("return_out", (2, 3))])
+def test_returns_reach_their_ground_pins_without_metal1(drawn, start, pins):
+    """Every Metal1 of the block removed, rings included: L_S's ground
+    lead still reaches the two pins beside RFIN, and C_O2's bottom plate
+    those beside RFOUT."""
+    layout, top, places = drawn
+    copy, flat = _without_metal1(layout, top)
+    l2n, metals = rings.stack_netlist(copy, flat, labels=False)
+    layer, point, _, _ = places["leads"][start]["shared"][0]
+    metal = kit.TOPMETAL2 if layer == "TopMetal2" else kit.METAL5
+    source = _net_at(l2n, metals, metal, point)
+    found = sorted((x, y) for name, places_of in labels(top).items()
+                   if name == "VSS" for layer_of, x, y in places_of
+                   if layer_of == kit.TOPMETAL2_PIN)
+    for index in pins:
+        x, y = found[index]
+        assert _net_at(l2n, metals, kit.TOPMETAL2, (x, y - 0.5)) == source
+
+
+def test_return_is_cut_when_the_riser_is_removed(drawn):
+    """The Metal5 riser under the gate line taken out: L_S's ground lead
+    then reaches the pins beside RFIN only through the core's ring."""
+    layout, top, places = drawn
+    copy, flat = _without_metal1(layout, top)
+    _, start, end, width = places["leads"]["return_in"]["shared"][2]
+    middle = ((start[0] + end[0]) / 2, (start[1] + end[1]) / 2)
+    cut = kdb.DBox(middle[0] - width, middle[1] - 2.0, middle[0] + width,
+                   middle[1] + 2.0).to_itype(kit.DBU_UM)
+    for layer in (kit.METAL5, kit.TOPMETAL1, kit.TOPVIA1):
+        shapes = flat.shapes(copy.layer(*layer))
+        kept = kdb.Region(shapes) - kdb.Region(cut)
+        shapes.clear()
+        shapes.insert(kept)
+    l2n, metals = rings.stack_netlist(copy, flat, labels=False)
+    _, point, _, _ = places["leads"]["return_in"]["shared"][0]
+    source = _net_at(l2n, metals, kit.TOPMETAL2, point)
+    x, y = sorted((x, y) for layer, x, y in labels(top)["VSS"]
+                  if layer == kit.TOPMETAL2_PIN)[0]
+    assert _net_at(l2n, metals, kit.TOPMETAL2, (x, y - 0.5)) != source
+
+
+# ---------------------------------------------------------------------------
+# Effect netlist
+# ---------------------------------------------------------------------------
+
+def test_rewire_moves_every_named_terminal():
+    lines, _ = floorplan.rewire(lna.netlist_text())
+    text = "\n".join(lines)
+    for node in ("rfin_plate", "gate_line", "source_line", "ls_ground",
+                 "drain_line", "rfout_plate", "rfout_tap", "tap_ground"):
+        assert f" {node}" in text
+
+
+def test_rewire_refuses_a_netlist_without_lna_top():
+    with pytest.raises(ValueError, match="no lna_top"):
+        floorplan.rewire(".SUBCKT other a b\n.ENDS\n")
+
+
+def test_rewire_refuses_a_missing_instance():
+    text = lna.netlist_text().replace("\nxc_o2\n", "\nxc_o9\n")
+    with pytest.raises(ValueError, match="xc_o2"):
+        floorplan.rewire(text)
+
+
+def test_with_leads_writes_each_lead_once(drawn):
+    _, _, places = drawn
+    figures, pairs = floorplan.lead_table(places)
+    text = floorplan.with_leads(lna.netlist_text(), figures, pairs)
+    for _, _, inductor, first, _ in floorplan.LEADS:
+        assert sum(line.startswith(inductor + " " + first)
+                   for line in text.splitlines()) == 1
+
+
+@pytest.mark.parametrize("k", [1.0, -1.0, math.nan])
+def test_lead_lines_refuse_a_coupling_out_of_range(drawn, k):
+    _, _, places = drawn
+    figures, _ = floorplan.lead_table(places)
+    with pytest.raises(ValueError):
+        floorplan.lead_lines(figures, {("gate", "drain"): (1e-12, k)})
+
+
+def test_lead_lines_refuse_a_lead_without_resistance(drawn):
+    _, _, places = drawn
+    figures, pairs = floorplan.lead_table(places)
+    figures["gate"] = (figures["gate"][0], 0.0)
+    with pytest.raises(ValueError, match="gate"):
+        floorplan.lead_lines(figures, pairs)
 
 
 @pytest.mark.parametrize("k", [1.0, -1.0, math.nan, math.inf])

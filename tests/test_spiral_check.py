@@ -14,8 +14,9 @@ from nargen.primitives.spiral import Spiral
 COIL = Spiral(w=8.0, s=4.0, d=160.0, nr_r=2)
 
 
-def netlist_text(w="8u", s="4u", d="160u", turns="2", name="xl1"):
-    return (f"* test netlist\n.SUBCKT cell la lb vss\n{name}\n"
+def netlist_text(w="8u", s="4u", d="160u", turns="2", name="xl1",
+                 cell=COIL.name):
+    return (f"* test netlist\n.SUBCKT {cell} la lb vss\n{name}\n"
             f"+ la lb vss\n+ inductor2\n+ w='{w}' s='{s}' d='{d}' "
             f"nr_r='{turns}'\n.ENDS\n")
 
@@ -90,6 +91,62 @@ def test_instance_with_odd_turns_fails(tmp_path, turns):
     path.write_text(netlist_text(turns=turns))
     with pytest.raises(check.CheckError):
         check.read_netlist(path)
+
+
+@pytest.mark.parametrize("sizes", ["w=8u s=4u d=160u nr_r=2 w=9u",
+                                   "w=9u s=4u d=160u nr_r=2 w=8u",
+                                   "W=8u s=4u d=160u nr_r=2 w=8u"])
+def test_repeated_parameter_fails(tmp_path, sizes):
+    path = tmp_path / "bad.spice"
+    path.write_text(f"xl1 la lb vss inductor2 {sizes}\n")
+    with pytest.raises(check.CheckError, match="twice"):
+        check.read_netlist(path)
+
+
+# Two coils of two turns, apart in d only, under a top cell that feeds LA
+# of the first from NA and of the second from NB
+PAIR_NETLIST = """* test netlist
+.SUBCKT coil_a la lb vss
+xl1 la lb vss inductor2 w='8u' s='4u' d='160u' nr_r='2'
+.ENDS
+.SUBCKT coil_b la lb vss
+xl1 la lb vss inductor2 w='8u' s='4u' d='140u' nr_r='2'
+.ENDS
+.SUBCKT pair NA NB VSS
+xa NA lb_a VSS coil_a
+xb NB lb_b VSS coil_b
+.ENDS
+"""
+
+
+def test_netlist_is_read_through_its_levels(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(PAIR_NETLIST)
+    found = check.read_netlist(path, "pair")
+    assert [(instance.name, instance.d, instance.nets)
+            for instance in found] == [("xa.xl1", 160.0, ("NA", "lb_a")),
+                                       ("xb.xl1", 140.0, ("NB", "lb_b"))]
+    assert [instance.nets for instance in check.read_netlist(path)] == [
+        None, None]
+
+
+@pytest.mark.parametrize("text, top, message", [
+    (PAIR_NETLIST, "nokit_pair", "no subckt nokit_pair"),
+    (PAIR_NETLIST.replace("xb NB lb_b VSS coil_b", "xb NB VSS coil_b"),
+     "pair", "2 nets to coil_b of 3 ports"),
+    (PAIR_NETLIST.replace("xl1 la lb vss inductor2 w='8u' s='4u' d='140u'",
+                          "xb la lb vss coil_b"), "pair", "calls itself"),
+    (PAIR_NETLIST + ".SUBCKT coil_a la lb vss\n.ENDS\n", "pair",
+     "given twice"),
+    (PAIR_NETLIST.replace("xl1 la lb vss inductor2 w='8u' s='4u' d='160u'",
+                          "xl1 la lb vss inductor2 extra w='8u' s='4u' "
+                          "d='160u'"), "pair", "ends its nets"),
+])
+def test_garbled_hierarchy_fails(tmp_path, text, top, message):
+    path = tmp_path / "pair.spice"
+    path.write_text(text)
+    with pytest.raises(check.CheckError, match=message):
+        check.read_netlist(path, top)
 
 
 # ---------------------------------------------------------------------------
@@ -178,6 +235,48 @@ def test_pairs_best_match_whichever_order(order):
     findings = check.compare([coil(d=140.0), coil(d=160.0)], named)
     assert "xb" in findings[0] and "xa" in findings[5]
     assert not [line for line in findings if line.startswith("fail")]
+
+
+def tied(d=160.0, leads=(("NA",), ()), labels=("NA", "NB")):
+    return check.Coil((0.0, 0.0), readings(8.0), readings(4.0),
+                      readings(d), 2, "ok", "ok", "ok",
+                      check.drawn_cover(instance(d)), leads,
+                      frozenset(labels))
+
+
+def on(d, net, name):
+    return check.Instance(name, 8.0, 4.0, d, 2, (net, name + ".lb"))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nets_of_the_leads_come_before_the_best_fit(order):
+    """The coil of d 160 on NA against an instance of d 160 on NB and one
+    of d 140 on NA, given in either order."""
+    named = [on(160.0, "NB", "xa"), on(140.0, "NA", "xb")]
+    findings = check.compare([tied()], [named[index] for index in order])
+    assert findings[0].startswith("fail") and "against xb" in findings[0]
+
+
+@pytest.mark.parametrize("leads, labels, clash", [
+    ((("NA",), ()), ("NA",), ""),
+    ((("NB",), ()), ("NA", "NB"), "LA reaches NB, not NA"),
+    ((("NA", "NB"), ()), ("NA", "NB"), "LA reaches NA,NB, not NA"),
+    (((), ()), ("NA",), "LA reaches no label, not NA"),
+    (((), ()), ("NB",), ""),
+    ((("NA",), ("NB",)), ("NA", "NB"), "LB reaches NB, not xa.lb"),
+    (None, ("NA",), ""),
+])
+def test_net_clash(leads, labels, clash):
+    assert check.net_clash(tied(leads=leads, labels=labels),
+                           on(160.0, "NA", "xa")) == clash
+
+
+def test_coil_whose_leads_match_no_instance_fails():
+    findings = check.compare([tied(leads=(("NC",), ()))],
+                             [on(160.0, "NA", "xa")])
+    assert findings[0].startswith("fail")
+    assert "on the nets of its leads" in findings[0]
+    assert "LA reaches NC, not NA" in findings[0]
 
 
 def test_extra_instance_fails():
@@ -495,10 +594,49 @@ def test_drawn_ring_has_one_opening(files):
     assert (rings & gap).is_empty()
 
 
-def test_closed_ring_passes(files):
+def test_ring_closed_on_activ_fails(files):
+    """Activ alone over the opening closes the ring through its p+."""
     name, gds, spice = files
     edited(gds, name, reshape(kit.ACTIV, add=[(110, 1, 110.3, 2)]))
-    assert failures(*files) == []
+    assert failures(*files) == [
+        "fail: coil at (0.0, 0.0) um, ring: ptap ring round the coil "
+        "closed, with no opening"]
+
+
+# A bridge on GatPoly runs just outside the ring, with a Cont at each end
+# on a Metal1 stub from the ring
+BRIDGES = {
+    "metal1": [(kit.METAL1, (110.0, 0.5, 110.3, 2.5))],
+    "activ": [(kit.ACTIV, (110.0, 1.0, 110.3, 2.0))],
+    "gatpoly": [(kit.GATPOLY, (110.6, 0.2, 111.0, 2.8)),
+                (kit.CONT, (110.72, 0.3, 110.88, 0.46)),
+                (kit.CONT, (110.72, 2.54, 110.88, 2.7)),
+                (kit.METAL1, (110.0, 0.25, 111.0, 0.51)),
+                (kit.METAL1, (110.0, 2.49, 111.0, 2.75))],
+}
+
+
+def bridged(bridge):
+    def change(layout, cell):
+        for layer, box in BRIDGES.get(bridge, []):
+            cell.shapes(layout.layer(*layer)).insert(
+                kdb.Box(*[kit.um(value) for value in box]))
+    return change
+
+
+@pytest.mark.parametrize("bridge, failed", [
+    (None, []),
+    ("metal1", ["loop"]),
+    ("activ", ["ring", "loop"]),
+    ("gatpoly", ["loop"]),
+])
+def test_bridged_opening_fails_the_check(files, capsys, bridge, failed):
+    name, gds, spice = files
+    edited(gds, name, bridged(bridge))
+    assert check.main([f"{name}={gds},{spice}"]) == (1 if failed else 0)
+    lines = [line for line in capsys.readouterr().out.splitlines()
+             if ": fail: " in line]
+    assert [line.split("um, ")[1].split(":")[0] for line in lines] == failed
 
 
 @pytest.mark.parametrize("widen, verdict", [(0.0, "ok"), (0.005, "fail")])
@@ -541,6 +679,15 @@ def test_contacts_off_the_coil_ring_do_not_tie_the_shield(files):
     edited(gds, name, patch)
     found = failures(*files)
     assert any("not contacted to the coil's ring" in line for line in found)
+
+
+@pytest.mark.parametrize("layer", [kit.IND_PIN, kit.IND_TEXT])
+def test_coil_without_its_pins_is_found(files, layer):
+    name, gds, spice = files
+    edited(gds, name, lambda layout, cell: cell.shapes(
+        layout.layer(*layer)).clear())
+    found = failures(*files)
+    assert len(found) == 1 and "text: no single LA and LB label" in found[0]
 
 
 def test_coil_without_its_text_is_found(files):
@@ -594,3 +741,46 @@ def test_main_exit_codes(files, tmp_path):
     wrong.write_text(netlist_text(d="150u"))
     assert check.main([f"{name}={gds},{wrong}"]) == 1
     assert check.main([f"{name}={gds}"]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Coils tied to their instances
+# ---------------------------------------------------------------------------
+
+PAIR_COILS = (Spiral(w=8.0, s=4.0, d=160.0, nr_r=2),
+              Spiral(w=8.0, s=4.0, d=140.0, nr_r=2))
+
+
+def pair_files(tmp_path, nets):
+    """The two coils 400 um apart, LA of each labelled on TopMetal2 with
+    its net from nets, and the netlist that places coil_a on NA."""
+    layout = kit.new_layout()
+    top = layout.create_cell("pair")
+    for index, (device, net) in enumerate(zip(PAIR_COILS, nets)):
+        cell, pins = device.draw(layout)
+        x = 400.0 * index
+        top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(x, 0.0)))
+        x0, y0, x1, y1 = pins["la"]
+        top.shapes(layout.layer(*kit.TOPMETAL2_TEXT)).insert(kdb.Text(
+            net, kdb.Trans(kit.um(x + (x0 + x1) / 2), kit.um((y0 + y1) / 2))))
+    gds = tmp_path / "pair.gds"
+    layout.write(str(gds))
+    spice = tmp_path / "pair.spice"
+    spice.write_text(PAIR_NETLIST)
+    return f"pair={gds},{spice}"
+
+
+@pytest.mark.parametrize("nets, code", [(("NA", "NB"), 0), (("NB", "NA"), 1)])
+def test_coils_exchanged_in_place_fail(tmp_path, capsys, nets, code):
+    """With the coils' labels exchanged, each coil is held against the
+    instance on its own LA and fails on d, which best fit alone passes."""
+    assert check.main([pair_files(tmp_path, nets)]) == code
+    lines = [line for line in capsys.readouterr().out.splitlines()
+             if " against " in line]
+    held = {"d 160.000": "xb.xl1" if code else "xa.xl1",
+            "d 140.000": "xa.xl1" if code else "xb.xl1"}
+    assert len(lines) == 2
+    for line in lines:
+        drawn = next(size for size in held if size in line)
+        assert f"against {held[drawn]}" in line
+        assert line.startswith("pair: fail" if code else "pair: ok")

@@ -48,6 +48,21 @@ REPLICA_LINE_AT = (19.5, 22.0)
 # Landing tabs (um)
 TAB           = 6.0
 
+# RF ground (um). L_S's ground lead lands on a Metal5 riser beside the gate
+# landing, which runs up through C_REPLICA's bottom plate and a Metal5 and
+# TopMetal1 strap to a bar under the top edge. The bar holds a TopMetal2
+# ground pin on each side of RFIN and of RFOUT.
+GROUND_BAR    = 10.6
+RISER_CLEAR   = 4.8
+STRAP_INSET   = 2.0
+TM1_CLEAR     = 2.1
+RF_CLEAR      = 3.0
+PIN_HEIGHT    = 6.0
+PIN_WIDTH     = 12.0
+PIN_GAP       = 4.0
+TM2_WIDE_GAP  = 5.0
+VDDA_PIN      = 10.0
+
 
 def _box(transform, box):
     """A box in um through a DTrans."""
@@ -173,10 +188,12 @@ def draw_block(target, block):
     wires.replica_gate()
     wires.output()
     wires.supply()
+    wires.rf_ground()
     wires.ground()
     wires.bias()
     wires.labels()
-    return top, {"coils": coils, "core": core_pins, "parts": placed}
+    return top, {"coils": coils, "core": core_pins, "parts": placed,
+                 "leads": wires.leads}
 
 
 def _place_part(top, target, primitive, x, y):
@@ -208,6 +225,21 @@ class Wires:
         self.lane = (frame["gap"][0] + 2.0, frame["gap"][0] + 4.0)
         self.line = tuple(frame["core_y"] + value
                           for value in REPLICA_LINE_AT)
+        self.leads = {}
+
+    def _lead(self, name, layer, start, end, width, branch=None):
+        """One straight piece of a lead's centre line (um), in the
+        direction of its current; pieces with a branch index form
+        parallel paths after the shared ones."""
+        lead = self.leads.setdefault(name, {"shared": [], "branches": []})
+        piece = (layer, tuple(round(value, 4) for value in start),
+                 tuple(round(value, 4) for value in end), round(width, 4))
+        if branch is None:
+            lead["shared"].append(piece)
+            return
+        while len(lead["branches"]) <= branch:
+            lead["branches"].append([])
+        lead["branches"][branch].append(piece)
 
     def source(self):
         """L_S's LA lead up under M1's source plate; LB onto the core ring."""
@@ -217,6 +249,14 @@ class Wires:
         bar(self.top, "TopMetal2", lead[0], lead[1], lead[2], up)
         stack(self.top, (lead[0], plate[1], lead[2], up), "Metal3",
               "TopMetal2")
+        x = (lead[0] + lead[2]) / 2
+        middle = plate[1] + LEAD_OVERLAP / 2
+        rail = (plate[1] + lna_core.RING_GAP + lna_core.RING_WIDTH
+                + lna_core.PLATE_REACH + lna_core.SOURCE_RAIL_MIDDLE)
+        self._lead("source", "TopMetal2", (x, self.coils["l_s"]["marker"][3]),
+                   (x, middle), lead[2] - lead[0])
+        self._lead("source", "Metal3", (x, middle), (x, rail),
+                   plate[2] - plate[0])
 
         # VSS lead: a Metal1 pad joining the core ring, clear of the plate
         lead = self.coils["l_s"]["lb"]
@@ -236,6 +276,9 @@ class Wires:
         stack(self.top, (landing[0], lead[1], feed[0], landing[3]),
               "Metal2", "TopMetal2")
         bar(self.top, "TopMetal2", lead[0], lead[1], feed[0], lead[3])
+        y = (lead[1] + lead[3]) / 2
+        self._lead("gate", "TopMetal2", (self.coils["l_g"]["marker"][2], y),
+                   (feed[0], y), lead[3] - lead[1])
 
     def drain(self):
         """The core's drain plate to L_D's LB lead."""
@@ -244,6 +287,9 @@ class Wires:
         stack(self.top, (plate[0], plate[3] - LEAD_OVERLAP, plate[2],
                          plate[3]), "Metal3", "TopMetal2")
         bar(self.top, "TopMetal2", plate[0], lead[1], lead[2], lead[3])
+        y = (lead[1] + lead[3]) / 2
+        self._lead("drain", "TopMetal2", (self.coils["l_d"]["marker"][0], y),
+                   ((plate[0] + plate[2]) / 2, y), lead[3] - lead[1])
 
     def gate_feed(self):
         """L_G's LA lead to C_IN's top plate by a TopMetal1 tab."""
@@ -266,6 +312,9 @@ class Wires:
               "TopMetal2")
         self.rfin_line = bar(self.top, "TopMetal2", x0, tab_top - TAB, x1,
                              self.edge)
+        x, middle = (x0 + x1) / 2, tab_top - TAB / 2
+        self._lead("rfin", "TopMetal2", (x, self.edge), (x, middle), x1 - x0)
+        self._lead("rfin", "Metal5", (x, middle), (x, bottom[3]), x1 - x0)
 
     def _via1_pad(self, pad):
         """Via1 and a Metal2 pad on a thin rppd head."""
@@ -300,9 +349,10 @@ class Wires:
         bar(self.top, "TopMetal1", plate_in[2] - 1.0, reach - 2.0,
             pad[2] + 0.8, reach)
 
-        # C_REPLICA's top plate down a TopMetal1 tab to the line
+        # C_REPLICA's top plate down a TopMetal1 tab to the line, at the
+        # plate's right end to leave the ground riser room
         top = c_rep["top"]
-        x0 = top[0] + TAB
+        x0 = top[2] - TAB - 2.0
         bar(self.top, "TopMetal1", x0, low, x0 + TAB, top[1] + 1.0)
         stack(self.top, (x0, low, x0 + TAB, high), "Metal4", "TopMetal1")
 
@@ -338,6 +388,14 @@ class Wires:
             bar(self.top, "Metal2", pad[0], y0, pad[2], pad[3])
         stack(self.top, (rfout_x[0], y0 - 2.0, rfout_x[1], y1), "Metal2",
               "TopMetal2")
+        x, width = (bottom[0] + bottom[2]) / 2, bottom[2] - bottom[0]
+        middle, junction = tab_top - TAB / 2, (y0 - 2.0 + y1) / 2
+        self._lead("rfout_plate", "Metal5", (x, bottom[3]), (x, middle),
+                   width)
+        self._lead("rfout_plate", "TopMetal2", (x, middle), (x, junction),
+                   width)
+        self._lead("rfout_pin", "TopMetal2", (x, junction), (x, self.edge),
+                   width)
         heads = [r_tap[f"b{index}"] for index in range(4)]
         bar(self.top, "Metal1", heads[0][0], heads[0][1], heads[-1][2],
             heads[0][3])
@@ -392,21 +450,25 @@ class Wires:
         bar(self.top, "TopMetal1", x0, low, x0 + TAB, top[1] + 1.0)
         stack(self.top, (x0, low, x0 + TAB, high), "Metal4", "TopMetal1")
 
-        # L_D's lead: a stub left, down onto the line, and up to the pin
+        # L_D's lead: a stub left, down onto the line, and up under the
+        # ground bar, then right past the ground pin beside RFOUT to its pin
         bar(self.top, "TopMetal2", x_lead, lead[1], lead[2], lead[3])
-        bar(self.top, "TopMetal2", x_lead, lead[1], x_lead + 10.0, self.edge)
+        turn = self.edge - PIN_HEIGHT - TM2_WIDE_GAP
+        bar(self.top, "TopMetal2", x_lead, lead[1], x_lead + 10.0, turn)
         bar(self.top, "Metal4", x_lead, low, x_lead + 10.0, lead[1] + TAB)
         stack(self.top, (x_lead, lead[1], x_lead + 10.0, lead[1] + TAB),
               "Metal4", "TopMetal2")
-        self.vdda_line = (x_lead, lead[1], x_lead + 10.0, self.edge)
+        pin_x = (self.rfout_line[2] + PIN_GAP + PIN_WIDTH + TM2_WIDE_GAP
+                 + 3.0)
+        bar(self.top, "TopMetal2", x_lead, turn - TAB, pin_x + VDDA_PIN,
+            turn)
+        self.vdda_line = bar(self.top, "TopMetal2", pin_x, turn - TAB,
+                             pin_x + VDDA_PIN, self.edge)
 
-        # VSS: the MIM bottom plates of the row joined on Metal5 and taken
-        # down to the core ring in one riser
-        ring = self.core["VSS_top"]
+        # VSS: the MIM bottom plates of the row joined on Metal5. They reach
+        # the core's ring only through the RF ground at L_S's lead, because
+        # a second tie would put the ring in parallel with the return.
         bottom = decap["bottom"]
-        x0 = riser[0] - 5.5
-        stack(self.top, (x0, ring[1], x0 + 4.0, ring[3]), "Metal1", "Metal5")
-        bar(self.top, "Metal5", x0, ring[1], x0 + 4.0, bottom[1] + 1.0)
         c_rep = self.parts["c_replica"]["bottom"]
         bar(self.top, "Metal5", c_rep[2] - 1.0, c_rep[1], bottom[0] + 1.0,
             c_rep[1] + 4.0)
@@ -414,16 +476,6 @@ class Wires:
         bar(self.top, "Metal5", c_o2[2] - 4.0, bottom[3] - 1.0, c_o2[2],
             c_o2[1] + 1.0)
 
-        # a VSS strap on the top edge between RFIN and RFOUT, for the
-        # probe's ground beside the RF pins, down onto C_REPLICA's plate
-        left = self.rfin_line[2] + 4.0
-        right = self.rfout_line[0] - 4.0
-        self.vss_strap = bar(self.top, "TopMetal2", left, self.edge - TAB,
-                             right, self.edge)
-        x0 = c_rep[0] + 4.0
-        bar(self.top, "Metal5", x0, c_rep[3] - 1.0, x0 + TAB, self.edge)
-        stack(self.top, (x0, self.edge - TAB, x0 + TAB, self.edge), "Metal5",
-              "TopMetal2")
 
         # R_B's dummies: both ties joined on Metal3, onto C_REPLICA's plate
         ties = self.parts["r_b"]["ties"]
@@ -439,6 +491,96 @@ class Wires:
             middle + 1.0)
         bar(self.top, "Metal5", ties[1][2] + 1.0, middle - 1.0,
             c_rep[0] + 1.0, middle + 1.0)
+
+    def rf_ground(self):
+        """L_S's ground lead, C_REPLICA's and C_O2's bottom plates and the
+        ground pins beside RFIN and RFOUT on one wide Metal5 and TopMetal1
+        path; the core's ring keeps only its DC tie at the lead."""
+        lead = self.coils["l_s"]["lb"]
+        gate_lead = self.coils["l_g"]["lb"]
+        landing = self.core["gate"][0] - TAB
+        c_rep = self.parts["c_replica"]
+        plate = c_rep["bottom"]
+        edge = self.edge
+        bar_low = edge - GROUND_BAR
+
+        # lead pad on TopMetal2, down to a Metal5 riser under the gate line
+        x0 = plate[0] + RISER_CLEAR
+        x1 = landing - RISER_CLEAR
+        pad_top = gate_lead[1] - TM2_WIDE_GAP
+        bar(self.top, "TopMetal2", x0, lead[1], lead[2], pad_top)
+        stack(self.top, (x0, lead[1], x1, pad_top), "Metal5", "TopMetal2")
+        bar(self.top, "Metal5", x0, lead[1], x1, plate[1] + 1.0)
+        x_lead, x_riser = (lead[0] + lead[2]) / 2, (x0 + x1) / 2
+        middle = (lead[1] + pad_top) / 2
+        marker = self.coils["l_s"]["marker"]
+        self._lead("return_in", "TopMetal2", (x_lead, marker[3]),
+                   (x_lead, middle), lead[2] - lead[0])
+        self._lead("return_in", "TopMetal2", (x_lead, middle),
+                   (x_riser, middle), pad_top - lead[1])
+        self._lead("return_in", "Metal5", (x_riser, middle),
+                   (x_riser, plate[1]), x1 - x0)
+        x_plate = (plate[0] + plate[2]) / 2
+        self._lead("return_in", "Metal5", (x_plate, plate[1]),
+                   (x_plate, plate[3]), plate[2] - plate[0])
+
+        # strap from C_REPLICA's bottom plate up to the bar
+        x0, x1 = plate[0] + STRAP_INSET, plate[2] - STRAP_INSET
+        tm1_low = c_rep["top"][3] + TM1_CLEAR
+        bar(self.top, "Metal5", x0, plate[3] - 1.0, x1, bar_low + 1.0)
+        bar(self.top, "TopMetal1", x0, tm1_low, x1, bar_low + 1.0)
+        stack(self.top, (x0, tm1_low, x1, bar_low), "Metal5", "TopMetal1")
+        x_strap, y_bar = (x0 + x1) / 2, edge - GROUND_BAR / 2
+        self._lead("return_in", "Metal5+TopMetal1", (x_strap, plate[3]),
+                   (x_strap, y_bar), x1 - x0)
+
+        # ground pins beside RFIN and RFOUT
+        rfin, rfout = self.rfin_line, self.rfout_line
+        pin_low = edge - PIN_HEIGHT
+        self.ground_pins = [
+            bar(self.top, "TopMetal2", rfin[0] - PIN_GAP - PIN_WIDTH,
+                pin_low, rfin[0] - PIN_GAP, edge),
+            bar(self.top, "TopMetal2", rfin[2] + PIN_GAP, pin_low,
+                rfin[2] + PIN_GAP + PIN_WIDTH, edge),
+            bar(self.top, "TopMetal2", rfout[0] - PIN_GAP - PIN_WIDTH,
+                pin_low, rfout[0] - PIN_GAP, edge),
+            bar(self.top, "TopMetal2", rfout[2] + PIN_GAP, pin_low,
+                rfout[2] + PIN_GAP + PIN_WIDTH, edge)]
+        self.vss_strap = bar(self.top, "TopMetal2", rfin[2] + PIN_GAP,
+                             pin_low, rfout[0] - PIN_GAP, edge)
+
+        # bar: Metal5 whole, TopMetal1 clear of the RF lines
+        left = self.ground_pins[0][0]
+        right = self.ground_pins[3][2]
+        bar(self.top, "Metal5", left, bar_low, right, edge)
+        pieces = ((left, rfin[0] - RF_CLEAR),
+                  (rfin[2] + RF_CLEAR, rfout[0] - RF_CLEAR),
+                  (rfout[2] + RF_CLEAR, right))
+        for low, high in pieces:
+            bar(self.top, "TopMetal1", low, bar_low, high, edge)
+            stack(self.top, (low, bar_low, high, pin_low - 0.5), "Metal5",
+                  "TopMetal1")
+        for pin in self.ground_pins[:1] + self.ground_pins[3:]:
+            stack(self.top, pin, "TopMetal1", "TopMetal2")
+        stack(self.top, self.vss_strap, "TopMetal1", "TopMetal2")
+
+        # C_O2's bottom plate, the output tap's ground, into the bar
+        c_o2 = self.parts["c_o2"]["bottom"]
+        bar(self.top, "Metal5", c_o2[0], c_o2[3] - 1.0, c_o2[2],
+            bar_low + 1.0)
+        x_plate = (c_o2[0] + c_o2[2]) / 2
+        self._lead("return_out", "Metal5", (x_plate, (c_o2[1] + c_o2[3]) / 2),
+                   (x_plate, y_bar), c_o2[2] - c_o2[0])
+
+        # along the bar to each ground pin beside the RF line
+        for name, start, pins in (("return_in", x_strap,
+                                   self.ground_pins[:2]),
+                                  ("return_out", x_plate,
+                                   self.ground_pins[2:])):
+            for branch, pin in enumerate(pins):
+                self._lead(name, "Metal5+TopMetal1", (start, y_bar),
+                           ((pin[0] + pin[2]) / 2, y_bar), GROUND_BAR,
+                           branch)
 
     def ground(self):
         """The VSS bus along the bottom edge and one tap to it from each
@@ -541,9 +683,9 @@ class Wires:
         bus = self.bus
         draw.pin(self.top, "Metal2", "VSS", bus[0], bus[1], bus[0] + 4.0,
                  bus[3])
-        strap = self.vss_strap
-        draw.pin(self.top, "TopMetal2", "VSS", strap[0], strap[3] - 1.0,
-                 strap[2], strap[3])
+        for pin in self.ground_pins:
+            draw.pin(self.top, "TopMetal2", "VSS", pin[0], pin[3] - 1.0,
+                     pin[2], pin[3])
         for net in ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDDB"):
             column = self.columns[net]
             draw.pin(self.top, "Metal3", net, column[0], 0.0, column[2],

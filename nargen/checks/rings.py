@@ -18,6 +18,9 @@ LABELS = {kit.METAL1: (kit.METAL1_PIN, kit.METAL1_TEXT),
           kit.TOPMETAL1: (kit.TOPMETAL1_PIN, kit.TOPMETAL1_TEXT),
           kit.TOPMETAL2: (kit.TOPMETAL2_PIN, kit.TOPMETAL2_TEXT)}
 
+# Conductors under Metal1, each joined to it by Cont
+BELOW = (kit.ACTIV, kit.GATPOLY)
+
 GROUND = "VSS"
 
 
@@ -26,6 +29,15 @@ def _region(layout, cell, layer):
     if index is None:
         return kdb.Region()
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def point_on(polygon):
+    """A point of the polygon itself, which its bounding box's corners
+    need not be."""
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return kdb.Point(round(sum(point.x for point in points) / len(points)),
+                     round(sum(point.y for point in points) / len(points)))
 
 
 def closed_rings(layout, cell):
@@ -45,13 +57,16 @@ def _inside(polygon, region):
     return region.inside(holes)
 
 
-def stack_netlist(layout, cell, labels=True):
+def stack_netlist(layout, cell, labels=True, below=False):
     """The nets of the metal stack of a cell, named by its labels where
-    labels is set; returns the extraction and its metal layers, Metal1
-    first."""
+    labels is set, and with Activ and GatPoly joined to Metal1 through
+    Cont where below is set; returns the extraction and its conductors
+    by kit layer."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    metals = [l2n.make_layer(layout.layer(*layer), f"metal_{layer[0]}")
-              for layer in METALS]
+    conductors = {layer: l2n.make_layer(layout.layer(*layer),
+                                        f"metal_{layer[0]}")
+                  for layer in METALS}
+    metals = [conductors[layer] for layer in METALS]
     for metal in metals:
         l2n.connect(metal)
     for lower, upper, cut in zip(metals, metals[1:], CUTS):
@@ -59,22 +74,39 @@ def stack_netlist(layout, cell, labels=True):
         l2n.connect(via)
         l2n.connect(lower, via)
         l2n.connect(via, upper)
+
+    # Activ outside pSD is n+ in this process, so every Activ conducts.
+    # Only the channel under GatPoly is taken out of it.
+    if below:
+        activ = l2n.make_layer(layout.layer(*kit.ACTIV), "activ")
+        poly = l2n.make_layer(layout.layer(*kit.GATPOLY), "gatpoly")
+        diffusion = activ - poly
+        l2n.register(diffusion, "diffusion")
+        contact = l2n.make_layer(layout.layer(*kit.CONT), "cont")
+        l2n.connect(contact)
+        l2n.connect(contact, metals[0])
+        for conductor in (diffusion, poly):
+            l2n.connect(conductor)
+            l2n.connect(contact, conductor)
+        conductors[kit.ACTIV] = diffusion
+        conductors[kit.GATPOLY] = poly
+
     if labels:
-        for metal, layer in zip(metals, METALS):
+        for layer in METALS:
             for label in LABELS[layer]:
                 index = layout.find_layer(*label)
                 if index is None:
                     continue
-                l2n.connect(metal, l2n.make_text_layer(
+                l2n.connect(conductors[layer], l2n.make_text_layer(
                     index, f"text_{label[0]}_{label[1]}"))
     l2n.extract_netlist()
-    return l2n, metals
+    return l2n, conductors
 
 
 def net_names(layout, cell, rings):
     """Name of the net that each ring's Metal1 reaches through the metal
     stack, or '' where no label reaches it."""
-    l2n, metals = stack_netlist(layout, cell)
+    l2n, conductors = stack_netlist(layout, cell)
 
     metal1 = _region(layout, cell, kit.METAL1)
     names = []
@@ -83,8 +115,8 @@ def net_names(layout, cell, rings):
         if covered.is_empty():
             names.append("")
             continue
-        corner = next(covered.each()).bbox().p1
-        net = l2n.probe_net(metals[0], kdb.Point(corner.x + 1, corner.y + 1))
+        net = l2n.probe_net(conductors[kit.METAL1],
+                            point_on(next(covered.each())))
         names.append(net.name if net is not None and net.name else "")
     return names
 
@@ -113,11 +145,14 @@ def findings(layout, cell):
         place = (f"ptap ring ({box.left:.1f}, {box.bottom:.1f}) to "
                  f"({box.right:.1f}, {box.top:.1f}) um round "
                  f"{held.count()} MOS gate(s)")
-        if GROUND in names[index].split(","):
+
+        # A net with two labels is named by both, joined by commas
+        if names[index] == GROUND:
             lines.append(f"ok: {place}, on {GROUND}")
         else:
             reached = names[index] or "no labelled net"
-            lines.append(f"fail: {place}, on {reached}, not {GROUND}")
+            lines.append(f"fail: {place}, on {reached}, not {GROUND} "
+                         f"alone")
     if not left.is_empty():
         first = left.bbox().to_dtype(kit.DBU_UM)
         lines.append(f"fail: {left.count()} MOS gate(s) in no closed ptap "
@@ -136,81 +171,121 @@ SLIT = 10
 PROBE = 20
 
 
-def _flat_without_coils(layout, cell):
-    """A flat copy of the cell with TopMetal1 and TopMetal2 taken out of
-    every IND marker, as the kit's LVS deck takes the coils out."""
+def windings(layout, cell):
+    """TopMetal2 and TopMetal1 of the coils' own windings in a flat cell:
+    inside each IND marker, what TopVia2 joins to the TopMetal2 under the
+    coil's IND_PIN shapes. A marker without pins gives none."""
+    def shapes(layer):
+        return kdb.Region(cell.shapes(layout.layer(*layer))).merged()
+
+    pins = shapes(kit.IND_PIN)
+    stack = [shapes(layer) for layer in (kit.TOPMETAL2, kit.TOPMETAL1,
+                                         kit.TOPVIA2)]
+    upper, lower = kdb.Region(), kdb.Region()
+    for marker in shapes(kit.IND).each():
+        inside = kdb.Region(marker)
+        topmetal2, topmetal1, vias = (region & inside for region in stack)
+        found = topmetal2.interacting(pins & inside)
+        while True:
+            joined = topmetal1.interacting(vias.interacting(found))
+            more = (found + topmetal2.interacting(
+                vias.interacting(joined))).merged()
+            if more.count() == found.count():
+                break
+            found = more
+        upper += found
+        lower += joined
+    return upper.merged(), lower.merged()
+
+
+def flat_without_coils(layout, cell):
+    """A flat copy of the cell with the coils' own windings taken out, as
+    the kit's LVS deck takes the coils out. Other TopMetal1 and TopMetal2
+    inside a marker stays."""
     copy = kdb.Layout()
     copy.dbu = layout.dbu
     copy.assign(layout)
     flat = copy.cell(cell.name)
     flat.flatten(True)
-    markers = kdb.Region(flat.shapes(copy.layer(*kit.IND)))
-    for layer in (kit.TOPMETAL1, kit.TOPMETAL2):
+    for layer, coil in zip((kit.TOPMETAL2, kit.TOPMETAL1),
+                           windings(copy, flat)):
         shapes = flat.shapes(copy.layer(*layer))
-        kept = kdb.Region(shapes) - markers
+        kept = kdb.Region(shapes) - coil
         shapes.clear()
         shapes.insert(kept)
     return copy, flat
 
 
 def loops_round(layout, cell, centre):
-    """Crossings of metal that closes a loop round centre (a kdb.Point),
-    the coils' own windings left out; an empty list when none does.
+    """Crossings of a conductor that closes a loop round centre (a
+    kdb.Point), the coils' own windings left out; an empty list when none
+    does.
 
-    A loop round the point crosses every ray from it. The metal is cut
-    along a ray at 45 degrees, which no Manhattan wire runs along and which
-    passes between the quarters of a coil's shield, and a piece that the
-    ray crosses closes a loop when its two sides are still one net.
+    A loop round the point crosses every ray from it. The conductors are
+    cut along a ray at 45 degrees, which no Manhattan wire runs along and
+    which passes between the quarters of a coil's shield, and a piece that
+    the ray crosses closes a loop when its two sides are still one net.
+    Activ and GatPoly count as well as the metals, joined to Metal1 through
+    Cont.
     """
-    copy, flat = _flat_without_coils(layout, cell)
+    copy, flat = flat_without_coils(layout, cell)
     box = flat.bbox()
     reach = 2 * max(box.width(), box.height()) + 4 * max(
         abs(centre.x - box.center().x), abs(centre.y - box.center().y))
     end = kdb.Point(centre.x + reach, centre.y + reach)
     slit = kdb.Region(kdb.Path([centre, end], SLIT).polygon())
 
-    crossings = []
-    for layer in METALS:
+    def cut(layer):
         shapes = flat.shapes(copy.layer(*layer))
         whole = kdb.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(whole - slit)
+        return whole
+
+    # crossings on every conductor, Activ off the gates
+    crossings = []
+    poly = cut(kit.GATPOLY)
+    for layer in METALS + BELOW:
+        whole = poly if layer == kit.GATPOLY else cut(layer)
+        if layer == kit.ACTIV:
+            whole -= poly
         crossings += [(layer, piece) for piece in (whole & slit).each()]
-        cut = whole - slit
-        shapes.clear()
-        shapes.insert(cut)
-    for layer in CUTS:
-        shapes = flat.shapes(copy.layer(*layer))
-        cut = kdb.Region(shapes) - slit
-        shapes.clear()
-        shapes.insert(cut)
+    for layer in CUTS + (kit.CONT,):
+        cut(layer)
     if not crossings:
         return []
 
-    l2n, metals = stack_netlist(copy, flat, labels=False)
-    found = []
+    # Activ and GatPoly under a metal crossing that closes a loop close the
+    # same loop, so they are named only where no such metal lies.
+    l2n, conductors = stack_netlist(copy, flat, labels=False, below=True)
+    found, named = [], kdb.Region()
     for layer, piece in crossings:
+        if layer in BELOW and not named.interacting(
+                kdb.Region(piece)).is_empty():
+            continue
         middle = piece.bbox().center()
         above = kdb.Point(middle.x - PROBE, middle.y + PROBE)
         below = kdb.Point(middle.x + PROBE, middle.y - PROBE)
-        metal = metals[METALS.index(layer)]
-        first = l2n.probe_net(metal, above)
-        second = l2n.probe_net(metal, below)
+        first = l2n.probe_net(conductors[layer], above)
+        second = l2n.probe_net(conductors[layer], below)
         if first is not None and second is not None \
                 and first.cluster_id == second.cluster_id:
             point = middle.to_dtype(kit.DBU_UM)
             found.append((layer, (round(point.x, 3), round(point.y, 3))))
+            named.insert(piece)
     return found
 
 
 def loop_findings(layout, cell, centres):
-    """One line for each coil centre (um), 'ok' where no metal but the
+    """One line for each coil centre (um), 'ok' where no conductor but the
     coil's own closes a loop round it."""
     lines = []
     for x, y in centres:
         place = f"coil at ({x:.1f}, {y:.1f}) um"
         found = loops_round(layout, cell, kdb.Point(kit.um(x), kit.um(y)))
         if not found:
-            lines.append(f"ok: {place}, loop: no metal closes a loop round "
-                         f"the coil")
+            lines.append(f"ok: {place}, loop: no conductor closes a loop "
+                         f"round the coil")
             continue
         for layer, point in found:
             lines.append(f"fail: {place}, loop: layer {layer[0]}/{layer[1]} "

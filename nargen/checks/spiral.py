@@ -36,6 +36,9 @@ RING_OPENING = spiral_primitive.RING_OPENING
 # Half-size of the square cut from the shield's centre in the loop test
 CENTRE_CUT = kit.um(0.5)
 
+# Coil pins in the order of inductor2's la and lb
+PINS = ("LA", "LB")
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -57,7 +60,12 @@ class Reading:
 @dataclass(frozen=True)
 class Coil:
     """One drawn coil: every track width, every gap between neighbouring
-    turns and the inner diameter across each pair of opposite sides."""
+    turns and the inner diameter across each pair of opposite sides.
+
+    leads holds the label names that LA and LB reach, each a sorted tuple,
+    and labels every label name of the cell; leads is None where they were
+    not read.
+    """
 
     centre: tuple
     widths: tuple
@@ -68,6 +76,8 @@ class Coil:
     ring: str
     text: str = "ok"
     cover: tuple = ()
+    leads: tuple = None
+    labels: frozenset = frozenset()
 
     @property
     def w(self):
@@ -91,13 +101,15 @@ def _median(readings):
 
 @dataclass(frozen=True)
 class Instance:
-    """One inductor2 of the netlist, sizes in um."""
+    """One inductor2 of the netlist, sizes in um, and the nets of its la
+    and lb in the checked cell where the netlist was read from it."""
 
     name: str
     w: float
     s: float
     d: float
     nr_r: int
+    nets: tuple = None
 
 
 # ---------------------------------------------------------------------------
@@ -131,12 +143,14 @@ def statements(path):
     return joined
 
 
-def instance_of(words):
+def instance_of(words, nets=None):
     """The Instance of one inductor2 statement, split into words."""
     params = {}
     for word in words:
         if "=" in word:
             key, _, value = word.partition("=")
+            if key.lower() in params:
+                raise CheckError(f"{words[0]} gives {key} twice")
             params[key.lower()] = value
     missing = [key for key in ("w", "s", "d", "nr_r") if key not in params]
     if missing:
@@ -146,18 +160,76 @@ def instance_of(words):
         raise CheckError(f"{words[0]} has nr_r = {params['nr_r']}")
     return Instance(words[0], value_of(params["w"]) * 1e6,
                     value_of(params["s"]) * 1e6,
-                    value_of(params["d"]) * 1e6, int(turns))
+                    value_of(params["d"]) * 1e6, int(turns), nets)
 
 
-def read_netlist(path):
-    """Every inductor2 instance of a SPICE netlist."""
-    found = []
+def _call(words):
+    """Nets and model of an X statement."""
+    nets = [word for word in words[1:] if "=" not in word]
+    if not nets:
+        raise CheckError(f"{words[0]} names no model")
+    model = nets[-1].lower()
+    if model != "inductor2" and "inductor2" in [word.lower()
+                                                for word in nets]:
+        raise CheckError(f"{words[0]} names inductor2 but ends its nets "
+                         f"with {nets[-1]}")
+    return nets[:-1], model
+
+
+def read_netlist(path, top=None):
+    """Every inductor2 of a SPICE netlist.
+
+    Without top, each inductor2 statement is read once. With top, every
+    inductor2 under that subckt is read through every level, named by its
+    path, with the nets its la and lb reach in top.
+    """
+    found, subckts, current = [], {}, None
     for statement in statements(path):
         words = statement.split()
-        if words[0].lower().startswith("x") and "inductor2" in [
-                word.lower() for word in words]:
-            found.append(instance_of(words))
-    return found
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            if words[1].lower() in subckts:
+                raise CheckError(f"{path}: subckt {words[1]} given twice")
+            current = ([word for word in words[2:] if "=" not in word], [])
+            subckts[words[1].lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            if current is not None:
+                current[1].append(words)
+            if _call(words)[1] == "inductor2":
+                found.append(instance_of(words))
+    if top is None:
+        return found
+    if top.lower() not in subckts:
+        raise CheckError(f"netlist {path} has no subckt {top}")
+
+    def walk(name, mapping, prefix, depth):
+        if depth > len(subckts):
+            raise CheckError(f"subckt {name} calls itself")
+        for words in subckts[name][1]:
+            nets, model = _call(words)
+            outer = [mapping.get(net.lower(), f"{prefix}{net}")
+                     for net in nets]
+            if model == "inductor2":
+                if len(nets) != 3:
+                    raise CheckError(f"{prefix}{words[0]} has {len(nets)} "
+                                     f"nets, not la, lb and sub")
+                yield instance_of([prefix + words[0]] + words[1:],
+                                  tuple(outer[:2]))
+            elif model in subckts:
+                inner = subckts[model][0]
+                if len(inner) != len(nets):
+                    raise CheckError(f"{prefix}{words[0]} gives "
+                                     f"{len(nets)} nets to {model} of "
+                                     f"{len(inner)} ports")
+                yield from walk(model, {port.lower(): net for port, net
+                                        in zip(inner, outer)},
+                                f"{prefix}{words[0]}.", depth + 1)
+
+    ports = subckts[top.lower()][0]
+    return list(walk(top.lower(), {port.lower(): port for port in ports},
+                     "", 0))
 
 
 # ---------------------------------------------------------------------------
@@ -293,14 +365,18 @@ def ring_round(rings, box):
     """The ptap piece that closes round the box, and a state.
 
     Gaps up to RING_OPENING are closed by growing every piece by half of
-    it. The ring passes when one piece alone closes round the box that way,
-    whole or with one opening; two pieces or more mean as many gaps.
+    it. The ring passes when one piece alone closes round the box that way
+    and not before, so with exactly one opening. A piece closed as drawn is
+    a shorted turn, and two pieces or more mean as many gaps.
     """
     grow = kit.um(RING_OPENING) // 2
     for closed in rings.sized(grow).merged().each():
         if not _surrounds(closed, box):
             continue
         pieces = rings.interacting(kdb.Region(closed))
+        if any(_surrounds(piece, box) for piece in pieces.each()):
+            return pieces, ("ptap ring round the coil closed, with no "
+                            "opening")
         if pieces.count() == 1:
             return pieces, "ok"
         return pieces, (f"ptap ring round the coil broken in "
@@ -370,6 +446,50 @@ def read_coils(path, cell_name):
     return read_layout(*open_cell(path, cell_name))
 
 
+def lead_names(layout, cell):
+    """The label names that LA and LB of each coil reach, by marker centre,
+    and every label name of the cell, all in capitals.
+
+    The coils' own windings are taken out first, so that LA and LB are
+    apart, and each lead is probed on its TopMetal2 where its IND_PIN
+    shape leaves the marker. A coil without exactly one LA and one LB
+    label, each on an IND_PIN shape, gets None.
+    """
+    copy, flat = rings.flat_without_coils(layout, cell)
+    l2n, conductors = rings.stack_netlist(copy, flat)
+    labels = frozenset(text.upper()
+                       for layers in rings.LABELS.values()
+                       for layer in layers
+                       for text, _ in texts(copy, flat, layer))
+    pins = merged(copy, flat, kit.IND_PIN)
+    names = texts(copy, flat, kit.IND_TEXT)
+    topmetal2 = merged(copy, flat, kit.TOPMETAL2)
+
+    found = {}
+    for marker in merged(copy, flat, kit.IND).each():
+        leads = []
+        for pin in PINS:
+            points = [point for text, point in names
+                      if text.upper() == pin and marker.inside(point)]
+            shapes = [polygon for polygon in pins.each()
+                      if any(polygon.inside(point) for point in points)]
+            if len(points) != 1 or len(shapes) != 1:
+                leads = None
+                break
+            lead = (kdb.Region(shapes[0]) - kdb.Region(marker)) & topmetal2
+            if lead.is_empty():
+                leads.append(())
+                continue
+            net = l2n.probe_net(conductors[kit.TOPMETAL2],
+                                rings.point_on(next(lead.each())))
+            reached = net.name if net is not None and net.name else ""
+            leads.append(tuple(sorted({name.upper() for name
+                                       in reached.split(",") if name})))
+        found[_um(marker.bbox().center())] = (None if leads is None
+                                              else tuple(leads))
+    return found, labels
+
+
 def read_layout(layout, cell):
     """Every coil of a cell already in memory, as read_coils gives them."""
     markers = merged(layout, cell, kit.IND)
@@ -380,13 +500,19 @@ def read_layout(layout, cell):
     metal1 = merged(layout, cell, kit.METAL1)
     rings = merged(layout, cell, kit.ACTIV) & merged(layout, cell, kit.PSD)
     contacts = merged(layout, cell, kit.CONT)
+    leads, names = lead_names(layout, cell)
 
     coils = []
     for marker in markers.each():
         inside = kdb.Region(marker)
         place = f"coil at {_um(marker.bbox().center())} um"
-        text_state = ("ok" if any(marker.inside(point) for point in labels)
-                      else "no inductor2 text inside the IND marker")
+        if not any(marker.inside(point) for point in labels):
+            text_state = "no inductor2 text inside the IND marker"
+        elif leads[_um(marker.bbox().center())] is None:
+            text_state = ("no single LA and LB label, each on an IND_PIN "
+                          "shape, inside the IND marker")
+        else:
+            text_state = "ok"
         coil = topmetal2 & inside
         if coil.is_empty():
             raise CheckError(f"marker at {marker.bbox().center()} holds no "
@@ -432,7 +558,8 @@ def read_layout(layout, cell):
                 shield_state = "ok"
         coils.append(Coil(_um(centre), widths, gaps, diameters, turns,
                           shield_state, ring_state, text_state,
-                          quadrant_cover(metal1, centre, half)))
+                          quadrant_cover(metal1, centre, half),
+                          leads[_um(centre)], names))
     return coils
 
 
@@ -496,6 +623,20 @@ def cover_state(coil, instance):
             f"{COVER_TOLERANCE:.0%} of the quadrant)")
 
 
+def net_clash(coil, instance):
+    """Why the coil's leads cannot be the instance's la and lb, or '' when
+    they can or either side was not read. A lead that reaches no label
+    cannot be a net that the cell labels elsewhere."""
+    if coil.leads is None or instance.nets is None:
+        return ""
+    for pin, names, net in zip(PINS, coil.leads, instance.nets):
+        if names and names != (net.upper(),):
+            return f"{pin} reaches {','.join(names)}, not {net}"
+        if not names and net.upper() in coil.labels:
+            return f"{pin} reaches no label, not {net}"
+    return ""
+
+
 def compare(coils, instances):
     """Findings, one line each; the check passes when none starts 'fail'."""
     findings = []
@@ -509,12 +650,21 @@ def compare(coils, instances):
         scored = [(mismatch(coil, instance), instance) for instance in left]
         scored = [(error, instance) for error, instance in scored
                   if error is not None]
+        tied = [(error, instance) for error, instance in scored
+                if not net_clash(coil, instance)]
         if not scored:
             findings.append(f"fail: {place}, {drawn}: no inductor2 of "
                             f"{coil.nr_r} turns in the netlist")
             cover = "no inductor2 to hold the shield cover against"
+        elif not tied:
+            _, nearest = min(scored, key=lambda pair: pair[0])
+            findings.append(f"fail: {place}, {drawn}: no inductor2 of "
+                            f"{coil.nr_r} turns on the nets of its leads, "
+                            f"the nearest in size being {nearest.name} "
+                            f"({net_clash(coil, nearest)})")
+            cover = "no inductor2 to hold the shield cover against"
         else:
-            error, best = min(scored, key=lambda pair: pair[0])
+            error, best = min(tied, key=lambda pair: pair[0])
             left.remove(best)
             verdict = "ok" if error <= TOLERANCE else "fail"
             findings.append(f"{verdict}: {place}, {drawn} against "
@@ -547,7 +697,7 @@ def main(argv=None):
                 raise CheckError(f"expected CELL=GDS,NETLIST, got {pair!r}")
             layout, cell = open_cell(gds, name)
             coils = read_layout(layout, cell)
-            findings = compare(coils, read_netlist(netlist))
+            findings = compare(coils, read_netlist(netlist, name))
             findings += rings.loop_findings(layout, cell,
                                             [coil.centre for coil in coils])
             findings += rings.findings(layout, cell)

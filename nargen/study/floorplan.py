@@ -8,15 +8,78 @@ import sys
 from pathlib import Path
 
 from nargen import kit
-from nargen.blocks import lna_core, lna_layout, lna_top
+from nargen.blocks import lna_layout, lna_top
 from nargen.models import coupling, partial
+from nargen.models import inductor as model
 from nargen.study import lna, runner
 
 COMMAND = "python -m nargen.study.floorplan"
 
-# Layer thickness of the lead metals (m), from the SG13G2 process
-# specification's stack: TopMetal2 3 um, Metal3 0.49 um
-THICKNESS = {"TopMetal2": 3.0e-6, "Metal3": 0.49e-6}
+# Lead metals: sheet resistance (ohm/sq), thickness and centre height over
+# the substrate (m). TopMetal1 and TopMetal2 are those of the inductor
+# model (SG13G2 Process Specification, Sections 2.13 and 2.16), and
+# Metal3 and Metal5 take RSMETn and TMETn of the same sections. A Metal5
+# and TopMetal1 strap carries the two sheets in parallel and is taken at
+# TopMetal1's thickness and height.
+TM2_Z = model.HEIGHT_SUBSTRATE + model.THICKNESS / 2
+TM1_Z = (model.HEIGHT_SUBSTRATE - dict(model.STACK_TO_SHIELD)["TILTM2"] * 1e-9
+         - model.TM1_THICKNESS / 2)
+METAL5_Z = TM1_Z - (model.TM1_THICKNESS / 2
+                    + (850 + 490 / 2) * 1e-9)
+METAL3_Z = METAL5_Z - 2 * (490 + 540) * 1e-9
+METAL_SHEET = 0.088
+LAYERS = {
+    "TopMetal2":        (model.SHEET_RESISTANCE, model.THICKNESS, TM2_Z),
+    "TopMetal1":        (model.TM1_SHEET_RESISTANCE, model.TM1_THICKNESS,
+                         TM1_Z),
+    "Metal5":           (METAL_SHEET, 0.49e-6, METAL5_Z),
+    "Metal3":           (METAL_SHEET, 0.49e-6, METAL3_Z),
+    "Metal5+TopMetal1": (1 / (1 / METAL_SHEET
+                              + 1 / model.TM1_SHEET_RESISTANCE),
+                         model.TM1_THICKNESS, TM1_Z),
+}
+
+# Leads as the effect netlist names them: (title, inductor, from node, to
+# node). The nodes are those of lna_top's schematic after rewire().
+LEADS = (
+    ("rfin",        "RFIN pin to C_IN",          "l_rfin",
+     "RFIN", "rfin_plate"),
+    ("gate",        "L_G to M1 gate",            "l_gate",
+     "gate_line", "gate"),
+    ("source",      "L_S to M1 source",          "l_source",
+     "source_line", "source"),
+    ("return_in",   "L_S ground to RFIN's VSS",  "l_return_in",
+     "ls_ground", "VSS"),
+    ("drain",       "L_D to M2 drain",           "l_drain",
+     "drain_line", "drain"),
+    ("rfout_plate", "C_O1 to the output tap",    "l_rfout_plate",
+     "rfout_plate", "rfout_tap"),
+    ("rfout_pin",   "output tap to RFOUT pin",   "l_rfout_pin",
+     "rfout_tap", "RFOUT"),
+    ("return_out",  "C_O2 ground to RFOUT's VSS", "l_return_out",
+     "tap_ground", "VSS"),
+)
+
+# Terminals of lna_top's schematic moved onto the lead nodes: (instance,
+# terminal index, node)
+REWIRED = (
+    ("xc_in", 1, "rfin_plate"),
+    ("xl_g", 1, "gate_line"),
+    ("xl_s", 0, "source_line"),
+    ("xl_s", 1, "ls_ground"),
+    ("xl_d", 1, "drain_line"),
+    ("xc_o1", 1, "rfout_plate"),
+    ("xr_tap", 0, "rfout_tap"),
+    ("xr_tap", 2, "rfout_tap"),
+    ("xr_tap", 4, "rfout_tap"),
+    ("xr_tap", 6, "rfout_tap"),
+    ("xr_shunt", 0, "rfout_tap"),
+    ("xr_shunt", 1, "tap_ground"),
+    ("xc_o2", 1, "tap_ground"),
+)
+
+# K lines are written between leads coupled by more than this
+K_LEAST = 1e-3
 
 # Series inductor of the inductor2 model, by its instance path in the
 # benches' DUT
@@ -73,72 +136,182 @@ def parts():
 # Leads
 # ---------------------------------------------------------------------------
 
+def segment(piece):
+    """The partial.Segment of one lead piece (layer, start, end, width)
+    in um."""
+    layer, start, end, width = piece
+    if layer not in LAYERS:
+        raise ValueError(f"no lead metal {layer!r}")
+    _, thickness, height = LAYERS[layer]
+    return partial.Segment((start[0] * 1e-6, start[1] * 1e-6, height),
+                           (end[0] * 1e-6, end[1] * 1e-6, height),
+                           width * 1e-6, thickness)
+
+
 def bar_inductance(length_um, width_um, layer):
     """Partial self inductance of a straight bar (H)."""
     if length_um <= 0 or width_um <= 0:
         raise ValueError(f"a bar of {length_um} by {width_um} um")
-    segment = partial.Segment((0.0, 0.0, 0.0), (length_um * 1e-6, 0.0, 0.0),
-                              width_um * 1e-6, THICKNESS[layer])
-    return partial.self_inductance(segment)
+    return partial.self_inductance(segment(
+        (layer, (0.0, 0.0), (length_um, 0.0), width_um)))
+
+
+def piece_resistance(piece):
+    layer, start, end, width = piece
+    return LAYERS[layer][0] * math.dist(start, end) / width
+
+
+def _parallel_sum(values):
+    if any(value <= 0 for value in values):
+        raise ValueError(f"parallel paths of {values}")
+    return 1 / sum(1 / value for value in values)
+
+
+def lead_figures(lead):
+    """(L in H, R in ohm, current share of each branch) of one lead: the
+    shared pieces in series with its branches in parallel. Mutual terms
+    between the shared part and the branches are left out; where the
+    layout turns between them they are zero."""
+    shared = [segment(piece) for piece in lead["shared"]]
+    if not shared:
+        raise ValueError("a lead without a shared piece")
+    inductance = partial.inductance(shared)
+    resistance = sum(piece_resistance(piece) for piece in lead["shared"])
+    branches = lead["branches"]
+    if not branches:
+        return inductance, resistance, ()
+    own = [partial.inductance([segment(piece) for piece in branch])
+           for branch in branches]
+    ohms = [sum(piece_resistance(piece) for piece in branch)
+            for branch in branches]
+    together = _parallel_sum(own)
+    shares = tuple(together / value for value in own)
+    return inductance + together, resistance + _parallel_sum(ohms), shares
+
+
+def lead_mutual(first, second):
+    """Mutual inductance (H) of two leads, each branch weighted by its
+    share of the lead's current."""
+    def weighted(lead):
+        groups = [(1.0, lead["shared"])]
+        shares = lead_figures(lead)[2]
+        groups += list(zip(shares, lead["branches"]))
+        return [(share, [segment(piece) for piece in pieces])
+                for share, pieces in groups]
+
+    return sum(share_a * share_b * partial.mutual_between(group_a, group_b)
+               for share_a, group_a in weighted(first)
+               for share_b, group_b in weighted(second))
 
 
 def lead_rows(places):
-    """(lead, layer, length, width) in um of each piece of wire that runs
-    between a coil's IND marker and the part it feeds. The inductor2 model
-    covers the coil inside its marker only, so these add to it."""
-    coils, core = places["coils"], places["core"]
+    """(name, title, layer, length, width) in um of each piece of every
+    lead as drawn, the branch number appended to the title of a piece
+    that lies on a parallel path."""
     rows = []
-
-    # L_S: LA up to the stack under M1's source plate, then the plate to
-    # the middle of the source rail
-    marker = coils["l_s"]["marker"]
-    lead = coils["l_s"]["la"]
-    plate = core["source"]
-    stack_middle = plate[1] + lna_layout.LEAD_OVERLAP / 2
-    below = lna_core.RING_GAP + lna_core.RING_WIDTH + lna_core.PLATE_REACH
-    rail_middle = plate[1] + below + lna_core.SOURCE_RAIL_MIDDLE
-    rows.append(("L_S to M1 source", "TopMetal2", stack_middle - marker[3],
-                 lead[2] - lead[0]))
-    rows.append(("L_S to M1 source", "Metal3", rail_middle - stack_middle,
-                 plate[2] - plate[0]))
-
-    # L_S: LB up to the core ring
-    lead = coils["l_s"]["lb"]
-    ring = core["VSS"]
-    stack_middle = (lead[1] + 1.0 + ring[1] - 0.1) / 2
-    rows.append(("L_S to VSS ring", "TopMetal2", stack_middle - marker[3],
-                 lead[2] - lead[0]))
-
-    # L_G: LB to the gate landing
-    marker = coils["l_g"]["marker"]
-    lead = coils["l_g"]["lb"]
-    rows.append(("L_G to M1 gate", "TopMetal2", core["gate"][0] - marker[2],
-                 lead[3] - lead[1]))
-
-    # L_D: LB to the drain stack
-    marker = coils["l_d"]["marker"]
-    lead = coils["l_d"]["lb"]
-    drain = core["drain"]
-    rows.append(("L_D to M2 drain", "TopMetal2",
-                 marker[0] - (drain[0] + drain[2]) / 2, lead[3] - lead[1]))
+    for name, title, *_ in LEADS:
+        lead = places["leads"][name]
+        for piece in lead["shared"]:
+            rows.append((name, title, piece[0],
+                         math.dist(piece[1], piece[2]), piece[3]))
+        for index, branch in enumerate(lead["branches"]):
+            for piece in branch:
+                rows.append((name, f"{title}, path {index + 1}", piece[0],
+                             math.dist(piece[1], piece[2]), piece[3]))
     return rows
+
+
+def lead_table(places):
+    """{name: (L, R)} and {(first, second): (M, k)} of the drawn leads,
+    the pairs with |k| of K_LEAST or more."""
+    leads = places["leads"]
+    figures = {name: lead_figures(leads[name])[:2] for name, *_ in LEADS}
+    pairs = {}
+    names = [name for name, *_ in LEADS]
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            mutual = lead_mutual(leads[first], leads[second])
+            k = mutual / math.sqrt(figures[first][0] * figures[second][0])
+            if abs(k) >= K_LEAST:
+                pairs[(first, second)] = (mutual, k)
+    return figures, pairs
 
 
 def leads():
     _, _, places = drawn()
     print(f"leads outside the coils' markers, from {COMMAND} leads; "
-          f"partial self inductance of each piece")
-    print(f"{'lead':<18} {'layer':<10} {'length um':>9} {'width um':>8} "
-          f"{'L pH':>7}")
-    totals = {}
-    for name, layer, length, width in lead_rows(places):
-        value = bar_inductance(length, width, layer)
-        totals[name] = totals.get(name, 0.0) + value
-        print(f"{name:<18} {layer:<10} {length:9.1f} {width:8.1f} "
-              f"{value * 1e12:7.1f}")
-    for name, value in totals.items():
-        print(f"total {name:<12} {value * 1e12:7.1f} pH")
+          f"partial self inductance and DC resistance of each piece")
+    print(f"{'lead':<34} {'layer':<17} {'length um':>9} {'width um':>8} "
+          f"{'L pH':>7} {'R mohm':>7}")
+    for name, title, layer, length, width in lead_rows(places):
+        piece = (layer, (0.0, 0.0), (length, 0.0), width)
+        print(f"{title:<34} {layer:<17} {length:9.1f} {width:8.1f} "
+              f"{bar_inductance(length, width, layer) * 1e12:7.1f} "
+              f"{piece_resistance(piece) * 1e3:7.1f}")
+    figures, pairs = lead_table(places)
+    print(f"\n{'lead':<34} {'L pH':>7} {'R mohm':>7}")
+    for name, title, *_ in LEADS:
+        inductance, resistance = figures[name]
+        print(f"{title:<34} {inductance * 1e12:7.1f} "
+              f"{resistance * 1e3:7.1f}")
+    print(f"\nmutual inductance of leads with |k| of {K_LEAST:g} or more")
+    titles = {name: title for name, title, *_ in LEADS}
+    for (first, second), (mutual, k) in pairs.items():
+        print(f"{titles[first]:<28} {titles[second]:<28} "
+              f"M {mutual * 1e12:+7.2f} pH  k {k:+.4f}")
     return 0
+
+
+def rewire(netlist):
+    """The schematic with lna_top's terminals moved onto the lead nodes of
+    REWIRED; every terminal named must exist."""
+    lines = netlist.splitlines()
+    begin = next((index for index, line in enumerate(lines)
+                  if line.upper().startswith(".SUBCKT LNA_TOP")), None)
+    if begin is None:
+        raise ValueError("the netlist holds no lna_top")
+    end = next(index for index in range(begin, len(lines))
+               if lines[index].upper().startswith(".ENDS"))
+    for instance, terminal, node in REWIRED:
+        found = [index for index in range(begin, end)
+                 if lines[index].strip().lower() == instance]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} instances {instance} in lna_top")
+        nodes_at = found[0] + 1
+        words = lines[nodes_at].split()
+        if words[:1] != ["+"] or terminal + 1 >= len(words):
+            raise ValueError(f"{instance} has no terminal {terminal}")
+        words[terminal + 1] = node
+        lines[nodes_at] = " ".join(words)
+    return lines, end
+
+
+def lead_lines(figures, pairs):
+    """An inductor and a resistor for each lead, from its first node to its
+    second, and a K line for each coupled pair."""
+    lines = []
+    names = {name: inductor for name, _, inductor, *_ in LEADS}
+    for name, _, inductor, first, second in LEADS:
+        inductance, resistance = figures[name]
+        if not (inductance > 0 and resistance > 0):
+            raise ValueError(f"lead {name} has L {inductance}, "
+                             f"R {resistance}")
+        lines.append(f"{inductor} {first} {name}_r {inductance:.4e}")
+        lines.append(f"r_{name} {name}_r {second} {resistance:.4e}")
+    for (first, second), (_, k) in pairs.items():
+        if not math.isfinite(k) or abs(k) >= 1:
+            raise ValueError(f"k of leads {first} and {second} is {k}")
+        lines.append(f"k_{first}_{second} {names[first]} {names[second]} "
+                     f"{k:.5f}")
+    return lines
+
+
+def with_leads(netlist, figures, pairs):
+    """The schematic with every lead in lna_top's subcircuit."""
+    lines, end = rewire(netlist)
+    lines[end:end] = ["* leads of the drawn layout, from " + COMMAND]
+    lines[end + 1:end + 1] = lead_lines(figures, pairs)
+    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -230,6 +403,50 @@ def effect(only=None, flip=None):
     return 0
 
 
+def _noise_figures(netlist, at):
+    code = lna.calibrate(netlist, points=(at,))[at][0]
+    return lna.figures(netlist, *at, code)
+
+
+def returns():
+    """S11, S21, NF and mu at the nine points on the schematic alone and
+    with every lead, both ground returns and the coils' K lines."""
+    layout, top, places = drawn()
+    figures, pairs = lead_table(places)
+    netlist = lna.netlist_text()
+    coils = k_lines(named_pairs(layout, top))
+    drawn_netlist = with_leads(netlist, figures, pairs) + "\n".join(
+        coils) + "\n"
+    print(f"schematic alone and with the leads, returns and coil "
+          f"couplings as drawn, from {COMMAND} returns")
+    print(f"\n{'point':<10} {'S11 max dB':>16} {'S21 dB':>14} "
+          f"{'NF max dB':>14} {'mu min':>14} {'code':>8}")
+    print(f"{'':<10} {'alone':>7} {'drawn':>8} {'alone':>6} {'drawn':>7}"
+          f" {'alone':>6} {'drawn':>7} {'alone':>6} {'drawn':>7}"
+          f" {'alone':>3} {'drawn':>4}")
+
+    def one(at):
+        return at, _noise_figures(netlist, at), _noise_figures(
+            drawn_netlist, at)
+
+    rows = lna._parallel(one, runner.POINTS)
+    for (corner, temp), alone, leaded in rows:
+        print(f"{corner + ', ' + str(temp) + ' C':<10} "
+              f"{alone.s11_max_db:7.2f} {leaded.s11_max_db:8.2f} "
+              f"{alone.s21_gain_db:6.2f} {leaded.s21_gain_db:7.2f} "
+              f"{alone.nf_max_db:6.2f} {leaded.nf_max_db:7.2f} "
+              f"{alone.mu_min:6.3f} {leaded.mu_min:7.3f} "
+              f"{alone.code:3d} {leaded.code:4d}", flush=True)
+    for name, pick, sense in (("S11", "s11_max_db", max),
+                              ("S21", "s21_gain_db", min),
+                              ("NF", "nf_max_db", max),
+                              ("mu", "mu_min", min)):
+        worst = [sense(getattr(row[index], pick) for row in rows)
+                 for index in (1, 2)]
+        print(f"worst {name} {worst[0]:.3f} alone, {worst[1]:.3f} drawn")
+    return 0
+
+
 # ---------------------------------------------------------------------------
 # Picture
 # ---------------------------------------------------------------------------
@@ -283,7 +500,7 @@ def picture(gds, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("command", choices=("parts", "leads", "effect",
-                                            "picture"))
+                                            "returns", "picture"))
     parser.add_argument("--gds", default="build/gds/lna_top.gds")
     parser.add_argument("--out", default="doc/figures/lna_top_floorplan.png")
     parser.add_argument("--only", help="one coil pair for effect, as L_D-L_G")
@@ -293,7 +510,8 @@ def main(argv=None):
         return picture(args.gds, args.out)
     if args.command == "effect":
         return effect(args.only, args.flip)
-    return {"parts": parts, "leads": leads, "effect": effect}[args.command]()
+    return {"parts": parts, "leads": leads,
+            "returns": returns}[args.command]()
 
 
 if __name__ == "__main__":

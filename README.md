@@ -35,11 +35,11 @@ The table below lists where each kind of file lives.
 | nargen/primitives/ | rf_transistor, mirror, diff_pair, rppd_array, cmim_array, guard_ring, spiral, switch_stack (series switches on shared diffusion), the channel router that wires a block, and metal bars and kit via stacks by layer name |
 | nargen/blocks/ | bias_mirror, lna_bias with its floorplan, lna_top with its core and floorplan, and the small cells that hold each primitive to DRC and LVS |
 | nargen/sizing/ | design equations (1) to (12), Miller factor measurement, input sizing (`python -m nargen.sizing.design`) and device study (`python -m nargen.sizing.device`) |
-| nargen/study/ | ngspice runs at the specification's corners, the trim sizing of lna_bias (`python -m nargen.study.trim size` or `report`), the replica ratio (`python -m nargen.study.replica`), the output network and figures of lna_top (`python -m nargen.study.lna design`, `report` or `stability`), its held-code drift (`python -m nargen.study.held`), its Touchstone views and plots (`python -m nargen.study.views touchstone` or `plots`), its floorplan, leads and coil coupling (`python -m nargen.study.floorplan parts`, `leads`, `effect` or `picture`), and the RC-extracted resistance of its bias paths with the shift of the replica's copy (`python -m nargen.study.bias_paths`) |
+| nargen/study/ | ngspice runs at the specification's corners, the trim sizing of lna_bias (`python -m nargen.study.trim size` or `report`), the replica ratio (`python -m nargen.study.replica`), the output network and figures of lna_top (`python -m nargen.study.lna design`, `report` or `stability`), its held-code drift (`python -m nargen.study.held`), its Touchstone views and plots (`python -m nargen.study.views touchstone` or `plots`), its floorplan, leads, ground returns and coil coupling (`python -m nargen.study.floorplan parts`, `leads`, `returns`, `effect` or `picture`), and the RC-extracted resistance of its bias paths with the shift of the replica's copy (`python -m nargen.study.bias_paths`) |
 | nargen/build.py | writes netlists (`make views` renews cells/ and models/) and GDS |
 | nargen/models/ | the inductor2 pi model (`python -m nargen.models.inductor`), the partial-inductance sum over drawn coils that checks it (`python -m nargen.models.drawn report`, or `fit` for the model's coefficients), and the coupling of the coils of a layout (`python -m nargen.models.coupling GDS CELL`) |
 | nargen/extract.py | own extraction of cells with coils (`make extract`), which Magic cannot extract |
-| nargen/checks/ | the spiral layout check with the guard rings of every MOS gate (`make spiral-check`), and the wiring in series with R_T in an RC extraction of lna_bias (`python -m nargen.checks.trim_wiring NETLIST`, with `--taps` for each joint of the string) |
+| nargen/checks/ | the spiral layout check with the guard rings of every MOS gate and the loops round each coil through every conductor (`make spiral-check`), and the wiring in series with R_T in an RC extraction of lna_bias (`python -m nargen.checks.trim_wiring NETLIST`, with `--taps` for each joint of the string) |
 | cells/, models/ | generated schematic netlists and inductor model, committed |
 | views/ | hand-over views: S-parameters of lna_top at tt, 27 C as Touchstone |
 | benches/ | ngspice decks of the specification's benches; those of lna_top, with the trim calibration, are written by `python -m nargen.benches` (`make benches`) |
