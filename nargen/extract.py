@@ -126,37 +126,10 @@ def cut_copy(block, name, folder):
 # ---------------------------------------------------------------------------
 
 def coil_nets(schematic, name):
-    """Nets and sizes of each coil in the cell's schematic, through one
-    level: a list of (nets, Instance)."""
-    statements = coil_check.statements(schematic)
-    subckts, current = {}, None
-    for statement in statements:
-        words = statement.split()
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            subckts[current] = {"ports": words[2:], "instances": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0].lower().startswith("x"):
-            nets = [word for word in words[1:] if "=" not in word]
-            subckts[current]["instances"].append((nets[:-1], nets[-1],
-                                                  words))
-    if name not in subckts:
-        raise ExtractError(f"{schematic} has no subckt {name}")
-
-    found = []
-    for nets, model, words in subckts[name]["instances"]:
-        if model == "inductor2":
-            found.append((nets, coil_check.instance_of(words)))
-        elif model in subckts:
-            inner = subckts[model]
-            mapping = dict(zip(inner["ports"], nets))
-            for inner_nets, inner_model, inner_words in inner["instances"]:
-                if inner_model == "inductor2":
-                    found.append(([mapping.get(net, f"{model}_{net}")
-                                   for net in inner_nets],
-                                  coil_check.instance_of(inner_words)))
-    return found
+    """Nets and sizes of each coil in the cell's schematic, read through
+    its levels by the spiral check: a list of (nets, Instance)."""
+    return [(list(instance.nets), instance)
+            for instance in coil_check.read_netlist(schematic, name)]
 
 
 def pair_coils(coils, named):

@@ -159,7 +159,7 @@ def test_coils_take_the_nets_of_their_own_size(order):
         ["D1", "D2", "VSS"], ["G1", "G2", "VSS"]]
 
 
-def test_coil_nets_through_one_level(tmp_path):
+def test_coil_nets_through_the_levels(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".SUBCKT coil la lb vss\nxl1\n+ la lb vss\n+ inductor2\n"
                     "+ w='8u' s='4u' d='160u' nr_r='2'\n.ENDS\n"
@@ -181,5 +181,5 @@ def test_coil_nets_refuses_a_coil_without_sizes(tmp_path):
 def test_coil_nets_needs_the_cell(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".SUBCKT other a\n.ENDS\n")
-    with pytest.raises(extract.ExtractError):
+    with pytest.raises(CheckError, match="no subckt top"):
         extract.coil_nets(path, "top")

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import math
+import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -10,6 +12,10 @@ import pytest
 from nargen import kit
 from nargen.checks import spiral as check
 from nargen.primitives.spiral import Spiral
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+from ring_bridges import BRIDGES  # noqa: E402
 
 COIL = Spiral(w=8.0, s=4.0, d=160.0, nr_r=2)
 
@@ -124,8 +130,9 @@ def test_netlist_is_read_through_its_levels(tmp_path):
     path.write_text(PAIR_NETLIST)
     found = check.read_netlist(path, "pair")
     assert [(instance.name, instance.d, instance.nets)
-            for instance in found] == [("xa.xl1", 160.0, ("NA", "lb_a")),
-                                       ("xb.xl1", 140.0, ("NB", "lb_b"))]
+            for instance in found] == [
+                ("xa.xl1", 160.0, ("NA", "lb_a", "VSS")),
+                ("xb.xl1", 140.0, ("NB", "lb_b", "VSS"))]
     assert [instance.nets for instance in check.read_netlist(path)] == [
         None, None]
 
@@ -603,22 +610,9 @@ def test_ring_closed_on_activ_fails(files):
         "closed, with no opening"]
 
 
-# A bridge on GatPoly runs just outside the ring, with a Cont at each end
-# on a Metal1 stub from the ring
-BRIDGES = {
-    "metal1": [(kit.METAL1, (110.0, 0.5, 110.3, 2.5))],
-    "activ": [(kit.ACTIV, (110.0, 1.0, 110.3, 2.0))],
-    "gatpoly": [(kit.GATPOLY, (110.6, 0.2, 111.0, 2.8)),
-                (kit.CONT, (110.72, 0.3, 110.88, 0.46)),
-                (kit.CONT, (110.72, 2.54, 110.88, 2.7)),
-                (kit.METAL1, (110.0, 0.25, 111.0, 0.51)),
-                (kit.METAL1, (110.0, 2.49, 111.0, 2.75))],
-}
-
-
 def bridged(bridge):
     def change(layout, cell):
-        for layer, box in BRIDGES.get(bridge, []):
+        for layer, box in BRIDGES[bridge]:
             cell.shapes(layout.layer(*layer)).insert(
                 kdb.Box(*[kit.um(value) for value in box]))
     return change

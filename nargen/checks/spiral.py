@@ -101,8 +101,8 @@ def _median(readings):
 
 @dataclass(frozen=True)
 class Instance:
-    """One inductor2 of the netlist, sizes in um, and the nets of its la
-    and lb in the checked cell where the netlist was read from it."""
+    """One inductor2 of the netlist, sizes in um, and the nets of its la,
+    lb and sub in the checked cell where the netlist was read from it."""
 
     name: str
     w: float
@@ -181,7 +181,7 @@ def read_netlist(path, top=None):
 
     Without top, each inductor2 statement is read once. With top, every
     inductor2 under that subckt is read through every level, named by its
-    path, with the nets its la and lb reach in top.
+    path, with the nets its la, lb and sub reach in top.
     """
     found, subckts, current = [], {}, None
     for statement in statements(path):
@@ -216,7 +216,7 @@ def read_netlist(path, top=None):
                     raise CheckError(f"{prefix}{words[0]} has {len(nets)} "
                                      f"nets, not la, lb and sub")
                 yield instance_of([prefix + words[0]] + words[1:],
-                                  tuple(outer[:2]))
+                                  tuple(outer))
             elif model in subckts:
                 inner = subckts[model][0]
                 if len(inner) != len(nets):

@@ -10,6 +10,7 @@ from pathlib import Path
 from nargen import kit
 from nargen.blocks import lna_layout, lna_top
 from nargen.models import coupling, partial
+from nargen.models import drawn as drawn_model
 from nargen.models import inductor as model
 from nargen.study import lna, runner
 
@@ -18,29 +19,32 @@ COMMAND = "python -m nargen.study.floorplan"
 # Lead metals: sheet resistance (ohm/sq), thickness and centre height over
 # the substrate (m). TopMetal1 and TopMetal2 are those of the inductor
 # model (SG13G2 Process Specification, Sections 2.13 and 2.16), and
-# Metal3 and Metal5 take RSMETn and TMETn of the same sections. A Metal5
-# and TopMetal1 strap carries the two sheets in parallel and is taken at
-# TopMetal1's thickness and height.
-TM2_Z = model.HEIGHT_SUBSTRATE + model.THICKNESS / 2
-TM1_Z = (model.HEIGHT_SUBSTRATE - dict(model.STACK_TO_SHIELD)["TILTM2"] * 1e-9
-         - model.TM1_THICKNESS / 2)
-METAL5_Z = TM1_Z - (model.TM1_THICKNESS / 2
-                    + (850 + 490 / 2) * 1e-9)
-METAL3_Z = METAL5_Z - 2 * (490 + 540) * 1e-9
+# Metal3 and Metal5 take RSMETn and TMETn of the same sections, under
+# TILDTM1 and two ILD and metal layers of its stack. A Metal5 and TopMetal1
+# strap carries the two sheets in parallel and is taken at TopMetal1's
+# thickness and height.
+LAYER_NM = dict(model.STACK_TO_SHIELD)
+METAL5_Z = drawn_model.TOPMETAL1_Z - (
+    model.TM1_THICKNESS / 2
+    + (LAYER_NM["TILDTM1"] + LAYER_NM["TMET5"] / 2) * 1e-9)
+METAL3_Z = METAL5_Z - (LAYER_NM["TMET5"] / 2 + LAYER_NM["TILD4"]
+                       + LAYER_NM["TMET4"] + LAYER_NM["TILD3"]
+                       + LAYER_NM["TMET3"] / 2) * 1e-9
 METAL_SHEET = 0.088
 LAYERS = {
-    "TopMetal2":        (model.SHEET_RESISTANCE, model.THICKNESS, TM2_Z),
+    "TopMetal2":        (model.SHEET_RESISTANCE, model.THICKNESS,
+                         drawn_model.TOPMETAL2_Z),
     "TopMetal1":        (model.TM1_SHEET_RESISTANCE, model.TM1_THICKNESS,
-                         TM1_Z),
-    "Metal5":           (METAL_SHEET, 0.49e-6, METAL5_Z),
-    "Metal3":           (METAL_SHEET, 0.49e-6, METAL3_Z),
+                         drawn_model.TOPMETAL1_Z),
+    "Metal5":           (METAL_SHEET, LAYER_NM["TMET5"] * 1e-9, METAL5_Z),
+    "Metal3":           (METAL_SHEET, LAYER_NM["TMET3"] * 1e-9, METAL3_Z),
     "Metal5+TopMetal1": (1 / (1 / METAL_SHEET
                               + 1 / model.TM1_SHEET_RESISTANCE),
-                         model.TM1_THICKNESS, TM1_Z),
+                         model.TM1_THICKNESS, drawn_model.TOPMETAL1_Z),
 }
 
-# Leads as the effect netlist names them: (title, inductor, from node, to
-# node). The nodes are those of lna_top's schematic after rewire().
+# Leads as the effect netlist names them: (name, title, inductor, from node,
+# to node). The nodes are those of lna_top's schematic after rewire().
 LEADS = (
     ("rfin",        "RFIN pin to C_IN",          "l_rfin",
      "RFIN", "rfin_plate"),
